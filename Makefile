@@ -1,0 +1,68 @@
+# fogquad build, simulation and checks
+
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+SCHEMATICS := $(sort $(wildcard cells/*.sch))
+CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
+PATTERN ?= tests/cases/pattern.hex
+CORNER ?= tt
+
+.PHONY: all cells array seq test check read-tt clean
+
+all: cells array seq
+
+# SCHEMATIC NETLISTS
+cells: $(CELL_NETLISTS)
+
+# xschem wants its own folder in HOME, and exits early when many runs start at once
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o $(CURDIR)/build/cells --netlist_filename $*.spice $<
+	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@" >&2; rm -f $@; exit 1; }
+
+# SEQUENCER
+KIT_CELLS := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+seq: build/seq/fogquad_seq.spice
+
+build/seq/fogquad_seq.json: rtl/fogquad_seq.sv scripts/synth_seq.tcl
+	@mkdir -p build/seq
+	TMPDIR=/tmp yosys -q -l build/seq/synth.log -c scripts/synth_seq.tcl
+
+build/seq/fogquad_seq.spice: build/seq/fogquad_seq.json scripts/netlist_spice.tcl
+	tclsh scripts/netlist_spice.tcl $< $(KIT_CELLS) $@
+
+# ARRAY AND BENCH INPUTS
+array: build/spice/array.spice build/bench/read_stimulus.spice
+
+build/spice/array.spice: $(PATTERN) scripts/gen_array.tcl
+	@mkdir -p build/spice
+	tclsh scripts/gen_array.tcl $(PATTERN) $@
+
+# One run writes the stimulus and expected data of the read and wake benches
+build/bench/read_stimulus.spice: $(PATTERN) scripts/stimulus.tcl scripts/gen_array.tcl
+	tclsh scripts/stimulus.tcl $(PATTERN) build/bench
+
+# CHECKS
+test:
+	@mkdir -p build
+	tclsh tests/all.tcl
+
+read-tt: all
+	signoff sim signoff/fogquad.toml read --corner $(CORNER)
+
+# Every configuration in signoff/, then the list of what is still open
+check: all test
+	@status=0; \
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    signoff run $$config || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

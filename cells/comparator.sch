@@ -1,0 +1,180 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -600 -600 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -600 -580 0 0 {name=p2 lab=vss}
+C {ipin.sym} -600 -560 0 0 {name=p3 lab=inp}
+C {ipin.sym} -600 -540 0 0 {name=p4 lab=inn}
+C {ipin.sym} -600 -520 0 0 {name=p5 lab=pre}
+C {ipin.sym} -600 -500 0 0 {name=p6 lab=sae}
+C {ipin.sym} -600 -480 0 0 {name=p7 lab=pd}
+C {opin.sym} -600 -460 0 0 {name=p8 lab=t}
+C {opin.sym} -600 -440 0 0 {name=p9 lab=rsv}
+T {CONTROL BUFFERS} -300 -640 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -200 -560 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -240 -560 0 0 {name=l10 lab=pd}
+C {lab_pin.sym} -160 -560 0 1 {name=l11 lab=pdb}
+T {inv_1: one gate on pd} -100 -570 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -200 -480 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -240 -480 0 0 {name=l12 lab=pre}
+C {lab_pin.sym} -160 -480 0 1 {name=l13 lab=preb}
+T {inv_1: one gate on pre} -100 -490 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} -200 -400 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -240 -400 0 0 {name=l14 lab=preb}
+C {lab_pin.sym} -160 -400 0 1 {name=l15 lab=tsw}
+T {inv_2: drives the 4 um tail switch} -100 -410 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} -200 -320 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -240 -320 0 0 {name=l16 lab=sae}
+C {lab_pin.sym} -160 -320 0 1 {name=l17 lab=saeb}
+T {inv_2: two gates on sae, drives latch tail and resets} -100 -330 0 0 0.2 0.2 {}
+T {TAIL BIAS} -300 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -120 0 0 {name=M1 l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -180 -150 0 1 {name=l18 lab=vdd}
+C {lab_pin.sym} -180 -90 0 1 {name=l19 lab=bg}
+C {lab_pin.sym} -220 -120 0 0 {name=l20 lab=bg}
+C {lab_pin.sym} -180 -120 0 1 {name=l21 lab=vdd}
+T {W/L=2/0.25: quarter of the tail, near weak inversion} -110 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 -30 0 1 {name=l22 lab=bg}
+C {lab_pin.sym} -180 30 0 1 {name=l23 lab=br}
+C {lab_pin.sym} -220 0 0 0 {name=l24 lab=pdb}
+C {lab_pin.sym} -180 0 0 1 {name=l25 lab=vss}
+T {W=1u: switch, small drop at 2.6 uA} -110 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -180 120 0 0 {name=R1 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=11 m=1}
+C {lab_pin.sym} -180 90 0 1 {name=l26 lab=br}
+C {lab_pin.sym} -180 150 0 1 {name=l27 lab=vss}
+T {rppd 0.5u x 12 x 40u, 250 kOhm: 2.6 uA at tt from vdd less one Vsg} -90 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 240 0 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -180 210 0 1 {name=l28 lab=vdd}
+C {lab_pin.sym} -180 270 0 1 {name=l29 lab=bg}
+C {lab_pin.sym} -220 240 0 0 {name=l30 lab=pdb}
+C {lab_pin.sym} -180 240 0 1 {name=l31 lab=vdd}
+T {W=0.5u: holds the tail off in power-down} -110 230 0 0 0.2 0.2 {}
+T {PREAMPLIFIER} 400 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -560 0 0 {name=M4 l=0.25u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -590 0 1 {name=l32 lab=vdd}
+C {lab_pin.sym} 520 -530 0 1 {name=l33 lab=tail}
+C {lab_pin.sym} 480 -560 0 0 {name=l34 lab=bg}
+C {lab_pin.sym} 520 -560 0 1 {name=l35 lab=vdd}
+T {W/L=8/0.25: 4x M1, 10 uA at tt, 0.1 V headroom at ss_cold, small gate recovers fast from the switch} 590 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -440 0 0 {name=M5 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -470 0 1 {name=l36 lab=tail}
+C {lab_pin.sym} 520 -410 0 1 {name=l37 lab=cs}
+C {lab_pin.sym} 480 -440 0 0 {name=l38 lab=tsw}
+C {lab_pin.sym} 520 -440 0 1 {name=l39 lab=vdd}
+T {W=4u: switch, drop about 10 mV} 590 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -320 0 0 {name=M6 l=0.25u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -350 0 1 {name=l40 lab=cs}
+C {lab_pin.sym} 520 -290 0 1 {name=l41 lab=om}
+C {lab_pin.sym} 480 -320 0 0 {name=l42 lab=inp}
+C {lab_pin.sym} 520 -320 0 1 {name=l43 lab=cs}
+T {W/L=16/0.25: 4 um2 for 1.6 mV, weak inversion, own well on cs} 590 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -200 0 0 {name=M7 l=0.25u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -230 0 1 {name=l44 lab=cs}
+C {lab_pin.sym} 520 -170 0 1 {name=l45 lab=op}
+C {lab_pin.sym} 480 -200 0 0 {name=l46 lab=inn}
+C {lab_pin.sym} 520 -200 0 1 {name=l47 lab=cs}
+T {W/L=16/0.25: matches M6} 590 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 -60 0 0 {name=R2 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=3 m=1}
+C {lab_pin.sym} 520 -90 0 1 {name=l48 lab=om}
+C {lab_pin.sym} 520 -30 0 1 {name=l49 lab=vss}
+T {rppd 0.5u x 4 x 20u, 42 kOhm: output low enough for 0.13 V inputs at ff_hot} 610 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 60 0 0 {name=R3 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=3 m=1}
+C {lab_pin.sym} 520 30 0 1 {name=l50 lab=op}
+C {lab_pin.sym} 520 90 0 1 {name=l51 lab=vss}
+T {rppd 0.5u x 4 x 20u: matches R2} 610 50 0 0 0.2 0.2 {}
+T {STRONGARM LATCH} 1200 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -560 0 0 {name=M8 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -590 0 1 {name=l52 lab=vdd}
+C {lab_pin.sym} 1320 -530 0 1 {name=l53 lab=la}
+C {lab_pin.sym} 1280 -560 0 0 {name=l54 lab=saeb}
+C {lab_pin.sym} 1320 -560 0 1 {name=l55 lab=vdd}
+T {W=8u: latch tail, fast start of evaluation} 1390 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -440 0 0 {name=M9 l=0.2u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -470 0 1 {name=l56 lab=la}
+C {lab_pin.sym} 1320 -410 0 1 {name=l57 lab=ps}
+C {lab_pin.sym} 1280 -440 0 0 {name=l58 lab=om}
+C {lab_pin.sym} 1320 -440 0 1 {name=l59 lab=vdd}
+T {W/L=8/0.2: 1.6 um2, L above minimum for matching} 1390 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -320 0 0 {name=M10 l=0.2u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -350 0 1 {name=l60 lab=la}
+C {lab_pin.sym} 1320 -290 0 1 {name=l61 lab=pr}
+C {lab_pin.sym} 1280 -320 0 0 {name=l62 lab=op}
+C {lab_pin.sym} 1320 -320 0 1 {name=l63 lab=vdd}
+T {W/L=8/0.2: matches M9} 1390 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -200 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -230 0 1 {name=l64 lab=ps}
+C {lab_pin.sym} 1320 -170 0 1 {name=l65 lab=outs}
+C {lab_pin.sym} 1280 -200 0 0 {name=l66 lab=outr}
+C {lab_pin.sym} 1320 -200 0 1 {name=l67 lab=vdd}
+T {W=2u: largest offset term of the latch, wider costs speed} 1390 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -80 0 0 {name=M12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -110 0 1 {name=l68 lab=pr}
+C {lab_pin.sym} 1320 -50 0 1 {name=l69 lab=outr}
+C {lab_pin.sym} 1280 -80 0 0 {name=l70 lab=outs}
+C {lab_pin.sym} 1320 -80 0 1 {name=l71 lab=vdd}
+T {W=2u: matches M11} 1390 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 40 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 10 0 1 {name=l72 lab=outs}
+C {lab_pin.sym} 1320 70 0 1 {name=l73 lab=vss}
+C {lab_pin.sym} 1280 40 0 0 {name=l74 lab=outr}
+C {lab_pin.sym} 1320 40 0 1 {name=l75 lab=vss}
+T {W=1u: offset at ff_hot against load on the outputs} 1390 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 160 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 130 0 1 {name=l76 lab=outr}
+C {lab_pin.sym} 1320 190 0 1 {name=l77 lab=vss}
+C {lab_pin.sym} 1280 160 0 0 {name=l78 lab=outs}
+C {lab_pin.sym} 1320 160 0 1 {name=l79 lab=vss}
+T {W=1u: matches M13} 1390 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 280 0 0 {name=M15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 250 0 1 {name=l80 lab=ps}
+C {lab_pin.sym} 1320 310 0 1 {name=l81 lab=vss}
+C {lab_pin.sym} 1280 280 0 0 {name=l82 lab=saeb}
+C {lab_pin.sym} 1320 280 0 1 {name=l83 lab=vss}
+T {W=0.3u: reset within the low phase} 1390 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 400 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 370 0 1 {name=l84 lab=pr}
+C {lab_pin.sym} 1320 430 0 1 {name=l85 lab=vss}
+C {lab_pin.sym} 1280 400 0 0 {name=l86 lab=saeb}
+C {lab_pin.sym} 1320 400 0 1 {name=l87 lab=vss}
+T {W=0.3u: reset within the low phase} 1390 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 520 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 490 0 1 {name=l88 lab=outs}
+C {lab_pin.sym} 1320 550 0 1 {name=l89 lab=vss}
+C {lab_pin.sym} 1280 520 0 0 {name=l90 lab=saeb}
+C {lab_pin.sym} 1320 520 0 1 {name=l91 lab=vss}
+T {W=0.3u: reset within the low phase} 1390 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 640 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 610 0 1 {name=l92 lab=outr}
+C {lab_pin.sym} 1320 670 0 1 {name=l93 lab=vss}
+C {lab_pin.sym} 1280 640 0 0 {name=l94 lab=saeb}
+C {lab_pin.sym} 1320 640 0 1 {name=l95 lab=vss}
+T {W=0.3u: reset within the low phase} 1390 630 0 0 0.2 0.2 {}
+T {SR LATCH AND RESOLVED FLAG} 2100 -640 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 2200 -560 0 0 {name=x5 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2160 -560 0 0 {name=l96 lab=outs}
+C {lab_pin.sym} 2240 -560 0 1 {name=l97 lab=sb}
+T {inv_1: equal load on both latch outputs} 2300 -570 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 2200 -480 0 0 {name=x6 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2160 -480 0 0 {name=l98 lab=outr}
+C {lab_pin.sym} 2240 -480 0 1 {name=l99 lab=rb}
+T {inv_1: equal load on both latch outputs} 2300 -490 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 2200 -380 0 0 {name=x7 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2140 -400 0 0 {name=l100 lab=sb}
+C {lab_pin.sym} 2140 -360 0 0 {name=l101 lab=tb}
+C {lab_pin.sym} 2260 -380 0 1 {name=l102 lab=t}
+T {nand2_1: t into the decoder gates} 2300 -390 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand3_1.sym} 2200 -260 0 0 {name=x8 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2140 -300 0 0 {name=l103 lab=rb}
+C {lab_pin.sym} 2140 -260 0 0 {name=l104 lab=t}
+C {lab_pin.sym} 2140 -220 0 0 {name=l105 lab=pdb}
+C {lab_pin.sym} 2260 -260 0 1 {name=l106 lab=tb}
+T {nand3_1: pd clears t} 2300 -270 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 2200 -140 0 0 {name=x9 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2140 -160 0 0 {name=l107 lab=sb}
+C {lab_pin.sym} 2140 -120 0 0 {name=l108 lab=rb}
+C {lab_pin.sym} 2260 -140 0 1 {name=l109 lab=rsv}
+T {nand2_1: rsv into the done gate} 2300 -150 0 0 0.2 0.2 {}

@@ -1,0 +1,159 @@
+Design review
+=============
+
+Before any design work the plan was checked against the requirements alone,
+by working concrete cases through it by hand with no simulation. Each fault
+below comes with the case that shows it. A second reading of the plan and
+the requirements added cases R1 to R4, which we checked against the
+first-cut circuit. The covering bench names the signoff bench
+(``signoff sim signoff/fogquad.toml BENCH``) and the figure it prints.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - With no event after the latch decision, raising pre at the falling
+       edge equalizes the inputs while the latches integrate, and waiting for
+       the next rising edge leaves no precharge. Code 3 read right after
+       code 0 on the same bitline then stays below ref23 at sf_hot.
+     - serious
+     - The comparators report done. wlen falls, the loads switch off and pre
+       rises on done, and the next rising edge ends the read if done never
+       comes.
+     - read bench, ``done_to_pre_ns`` (never negative) with code 3 after
+       code 0 in one column in the read order, at every corner
+   * - DR2
+     - Diode-connected NMOS preamplifier loads sit near threshold at the
+       bitline levels, so the gain is about 1 and the offset sigma about
+       11 mV, and the output common mode starves the PMOS latch at ss_cold.
+     - serious
+     - rppd load resistors of about 50 kOhm, which set a common mode near
+       0.3 V and a gain of 6 to 8 without a common-mode loop.
+     - offset bench at each reference's common mode: ``offset_mv``,
+       ``gain_cm0`` to ``gain_cm2``, ``decision_ns``
+   * - DR3
+     - A PMOS diode replica does not fit in 1.08 V with the clamp and a
+       0.44 V node, and one wide enough to fit puts picofarads on vpb, which
+       then takes hundreds of nanoseconds to settle after power-down.
+     - serious
+     - An OTA servoes vpb so that a quarter-current replica sits at V_L, and
+       a kick at release pulls vpb near its operating point. The phase margin
+       is a locked row.
+     - loop bench ``phase_margin_deg``; levels bench ``replica_v``; wake
+       bench ``vpb_wake_error_mv``
+   * - DR4
+     - Counting the wake cycles from the sampling edge with a read on the
+       following edge ends at 65.5 ns, and the first read after power-down
+       starts from grounded bitlines.
+     - serious
+     - Three counted cycles with pre high and every mux gate on, and the
+       first read on the edge that raises rdy.
+     - wake bench ``wake_ns``, release just after an edge, first read a
+       code 3 word in a column not read before
+   * - DR5
+     - A full-length wordline carries about 1.1 pF of gate, and with the
+       loads on for most of the cycle the active power reaches 400 to
+       490 uW.
+     - serious
+     - Divided wordlines, a quarter-current replica, and preamplifiers and
+       loads on only from pre falling to done.
+     - read bench ``power_uw`` with ``power_wl_uw``, ``power_ld_uw``,
+       ``power_bias_uw``, ``power_cmp_uw``, ``power_log_uw``,
+       ``power_pin_uw``
+   * - DR6
+     - The access chain left out the clock buffer of sae and undercounted the
+       gates after the latch, so the slow corner comes to 5.95 to 6.2 ns.
+     - serious
+     - sae from its own gate on the clock pin, d1 buffered from its latch,
+       d0 one complex gate, local drivers sized for four code 0 cells, and a
+       stated duty cycle of 48 to 52 %.
+     - read bench ``access_ns`` (52 % duty part), ``wordline_ns``,
+       ``sae_ns``, ``latch_ns``, ``output_ns``, with the all-zero group in
+       the pattern
+   * - DR7
+     - With pd acting only at a clock edge, a system that stops the clock
+       with pd leaves 86 uA flowing, and after power-up rdy can read high
+       early.
+     - moderate
+     - pd clears the sequencer asynchronously, and its release is sampled
+       at a rising edge.
+     - wake bench ``pd_ua`` with the clock stopped one cycle after pd; the
+       reset test in Icarus is not built yet
+   * - DR8
+     - At ss_cold a column change joins a grounded bitline to bd while the
+       load drains start at vdd, so cell3 and ref23 are 8 to 25 mV apart at
+       the sense instant before mismatch.
+     - serious
+     - A common start: the follower holds every bitline and node at V_L, and
+       the equalizer ties bd to the references and each load drain to its
+       node.
+     - levels bench from the precharged state, every node at the sense
+       instant; read bench with column changes onto code 3
+   * - DR9
+     - The separation budget used V/I instead of the incremental resistance
+       and left out the resistor corners, so the top pair keeps 0 to 3 mV.
+     - serious
+     - Gaps that grow with the level, widths tuned at the centre of the
+       corner spread, V_L lowered if the top cell leaves triode.
+     - levels bench ``separation_mv`` over 30 samples at every corner, with
+       the incremental resistance and time constant of each node
+   * - DR10
+     - ibias fed the stack directly, so the pin sat near 1.04 V at ss_cold
+       and left the system's source 40 mV.
+     - moderate
+     - ibias enters an NMOS diode and is mirrored into the stack, and the
+       clamps are wide enough for vclamp to stay 0.1 V below vdd.
+     - wake and levels benches ``ibias_pin_v`` and ``vclamp_v``
+   * - R1
+     - Bitline capacitance followed the ROM contents: a column of code 0
+       cells carries about 30 fF more drain junction than a column of
+       code 3, which breaks the 10 % match with the references.
+     - serious
+     - Every cell and reference cell has the same total drain width, with an
+       off dummy device for the difference. The pattern has a column of 13
+       code 0 cells and one of 13 code 3 cells.
+     - read bench ``errors``; levels bench
+   * - R2
+     - With V_L at 0.40 V and the resistor spread, bitlines pass 0.4 V at
+       ss_cold and code 0 falls below 0.1 V at ff_hot, and no row saw it.
+     - serious
+     - V_L and the servo target chosen so that bitlines stay below 0.4 V
+       and levels above 0.1 V at every corner. Rows of our own hold the
+       read bench to both.
+     - read bench ``bl_max_v`` (row bitline_limit) and ``level_min_v`` (row
+       level_floor)
+   * - R3
+     - When pre falls, three mux gates switch off onto bd and three onto the
+       group node, while the reference paths see none, so only the data
+       node steps.
+     - serious
+     - Matching dummy gates on each reference path switch with pre.
+     - levels bench with the column mux and its turn-off
+   * - R4
+     - sae follows the falling clock edge, so access moves with the duty
+       cycle, but the benches ran at 50 %.
+     - moderate
+     - The read bench reads the pattern at 48 % (least settling) and then a
+       part of the order at 52 % (latest sense), and the levels bench senses
+       at 4.8 ns.
+     - read bench ``access_tail_ns`` and ``errors``; levels bench
+
+Not taken
+---------
+
+- A self-timed sense enable as the baseline. A delay from the rising edge
+  slows at ss_cold, where the 6 ns limit binds, while the falling edge does
+  not move. It stays the route to the 4 ns stretch goal.
+- A bias-ready flag for rdy. The fixed count is shown at every corner by the
+  wake bench, which is simpler to verify.
+- Current-source preamplifier loads with common-mode feedback. Resistor
+  loads reach the same window with no loop.

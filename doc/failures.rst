@@ -1,0 +1,106 @@
+Design failures
+===============
+
+Each entry is a circuit, bench or flow that did not work when first tried,
+with its cause and the fix. Attempts at a limit that is still missed are
+kept here too, with the figure each one reached.
+
+Cells, loads and bias
+---------------------
+
+- The ibias pin sat at 0.97 V at ss_cold, because a 2/2 um diode behind a
+  2 um switch starved the system's source. A 4 um switch and a diode in
+  moderate inversion brought it to 0.58 V.
+- A weak-inversion mirror of L = 1 um was 18 % off its ratio, from DIBL
+  with unequal drain voltages. The mirrors now run in moderate inversion.
+- The precharge level came out at 0.43 to 0.48 V and was not equalized,
+  because the channel charge left in each load drained into its node after
+  pre rose. A second switch at the load drain, above the clamp, and a bleed
+  current in the follower fixed it.
+- vpb stepped by 0.3 V and vclamp and the servo target by 50 mV each cycle,
+  from the switched loads and clamps on the shared gate lines. Decoupling
+  of 1.7 pF on vpb and 0.5 pF on vclamp fixed it. A cancelling dummy
+  transistor made it worse and was removed.
+- The nodes dipped 0.2 V before the loads turned on, because the first load
+  delay was too long and the cells pulled the nodes down unloaded. A shorter
+  delay cell fixed it.
+- Power-down drew 119 uA, because vpb pulled to vdd drove the OTA's input
+  pair backwards into its mirror. An NMOS series switch on the OTA output and
+  a pull-down on its mirror fixed it. A PMOS switch could not pass 0.2 V at
+  ss_cold.
+- The OTA had only 13 to 17 dB of gain at ff_hot, where vpb near 0.6 V
+  pushed its output device into triode. Narrower loads put vpb near 0.5 V.
+- bd was 20 % heavier than the reference nodes, because the preamplifier
+  input shows about 31 fF with its Miller effect against 7 fF for
+  cmpdummy. A 38 fF MIM capacitor on each reference node matches them within
+  1 %, at the cost of about 240 fF on every node.
+
+Comparator
+----------
+
+- The first tail reference took its current from Vsg over a resistor. It
+  needs two Vsg and a Vds of headroom, which 1.08 V at ss_cold does not
+  have, and it settled into wrong states at other corners. A diode with an
+  rppd resistor replaced it.
+- The StrongARM never evaluated because two inverters on sae gave the tail
+  the wrong polarity. One inv_2 fixed it.
+- An rppd resistor left with its body on the global node ``sub!`` made the
+  matrix singular. The body is now vss in every schematic.
+- When the tail switch closed, the gate-drain capacitance of a large tail
+  device kicked the bias node by 65 mV, which recovered with a 2 ns time
+  constant, so the output common mode was still moving at the sense
+  instant. A tail of a quarter of the gate area fixed it.
+- Trip points moved by up to 2 mV with the timestep, because each offset
+  transient ended 0.6 ns after sae, before decisions near the trip point had
+  resolved. Each transient now runs 1.4 ns past sae.
+- One offset run took 72 s. Holding pre low so that the operating point
+  starts from a settled preamplifier, a maximum timestep, no operating-point
+  iteration from zero and eight bisection steps brought it to 5.5 s.
+- In the offset deck, a string test in the control language was never true,
+  so both overdrive runs were the same. A numeric loop replaced it.
+- Offset sigma at ff_hot was 5.56 mV at first, from the minimum-size
+  cross-coupled latch devices and the lost headroom at the 0.13 V common
+  mode. Larger latch devices and 42 kOhm loads gave 4.37 mV, still above the
+  4 mV limit. A 16 um latch input pair gave 4.01 mV but slowed the decision
+  at ss_cold to 0.59 ns. A PTAT tail bias was tried and dropped: its first
+  start-up never turned off and drew 20 to 30 uA, and with a working
+  start-up the output common mode still rose 30 % at ff_hot, so the gain at
+  0.13 V fell to 1.6.
+
+Row decoder and column mux
+--------------------------
+
+- Local wordline drivers sourced from vdd leaked 2.6 uA at ff_hot through 80
+  off PMOS devices. Each driver now takes its source from its group line,
+  which is high only for the selected group.
+- The first decoder took 0.76 ns at ss_cold, from a long-channel wlen
+  inverter, thin NAND3 stacks and inv_1 input buffers. inv_2 buffers and
+  wider stacks brought it to 0.55 ns.
+- Ungated row predecode left only one device off in some row NAND2 stacks,
+  for 1.0 to 1.1 uA in power-down. Gating the predecoders with wlen brought
+  the decoder to 0.64 uA, at about 60 ps and some active power.
+- NMOS leakage at ff_hot rises with channel length (1.9 nA/um at 0.13 um,
+  7.9 nA/um at 0.25 um), so only PMOS devices were lengthened.
+- The kit's a21oi_1 select drivers took 0.45 to 0.5 ns from pre, and with
+  those slow edges half-size dummy gates left a 47 mV step between data and
+  reference nodes. Own AOI21 drivers brought the edge to 0.33 ns and the
+  dummies were retuned to 0.47 of a switch. The fraction must be retuned
+  when the driver edges change.
+- At ff_hot a cell0 gate leaks 29 nA at vdd and an on switch 2.8 nA/um2, so
+  every mux switch is off in power-down.
+
+Whole macro benches
+-------------------
+
+- The first read bench ran at 3.4 CPU seconds a simulated nanosecond, which
+  made 2.85 us about 2.7 hours. ngspice takes the print step as its largest
+  internal step, and the deck asked for 20 ps. A 1 ns step with SPICE's
+  default relative tolerance of 1e-3 brought it to about 1.3 s/ns.
+- At 1.3 s/ns each Newton iteration still took about 14 ms for 2100 PSP
+  devices, at close to five iterations a time point. A shunt of 1 TOhm from
+  every node to ground (ngspice's rshunt) cut the run time of the same
+  90 ns by 1.8 times with every figure equal to five digits, so the
+  configuration sets it for every bench. KLU failed the operating point on
+  a singular internal node of the PSP model and is not used.
+- One levels run took 43 s. The tolerance of 1e-3 moves every gap by less
+  than 0.1 mV and brings it to about 24 s, still above the 10 s target.

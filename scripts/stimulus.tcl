@@ -1,0 +1,383 @@
+source [file join [file dirname [info script]] gen_array.tcl]
+
+namespace eval stimulus {
+    variable period_ns 10.0
+    variable edge_ns 0.1          ;# 10 to 90 % of every input edge
+    variable setup_ns 8.0         ;# addresses change 2 ns after the edge before
+    variable first_edge 6         ;# pd released after edge 2, rdy rises at edge 6
+    variable release_edge 2
+    variable duty_main 0.48       ;# least settling time
+    variable duty_tail 0.52       ;# latest sense enable
+    variable columns 16
+    variable group_width 4
+}
+
+# READ ORDER
+proc stimulus::relation {from to} {
+    variable columns
+    variable group_width
+    set column_from [expr {$from % $columns}]
+    set column_to [expr {$to % $columns}]
+    if {$column_from == $column_to} {
+        return column
+    }
+    if {$column_from / $group_width == $column_to / $group_width} {
+        return group
+    }
+    return across
+}
+
+# Every word once, in an order that puts every code after every other code
+# in the same column, in another column of the group and in another group.
+# The choice is greedy and deterministic; transitions still missing at the
+# end are appended as extra reads.
+proc stimulus::main_order {words} {
+    set needed [dict create]
+    foreach kind {column group across} {
+        foreach from {0 1 2 3} {
+            foreach to {0 1 2 3} {
+                dict set needed "$kind $from $to" 1
+            }
+        }
+    }
+
+    set unvisited [dict create]
+    for {set address 0} {$address < [llength $words]} {incr address} {
+        dict set unvisited $address 1
+    }
+
+    set current 0
+    set order [list $current]
+    dict unset unvisited $current
+    while {[dict size $unvisited] > 0} {
+        set next ""
+        dict for {address _} $unvisited {
+            set key "[relation $current $address] [lindex $words $current] [lindex $words $address]"
+            if {[dict exists $needed $key]} {
+                set next $address
+                break
+            }
+        }
+        if {$next eq ""} {
+            set next [lindex [dict keys $unvisited] 0]
+        }
+        dict unset needed "[relation $current $next] [lindex $words $current] [lindex $words $next]"
+        dict unset unvisited $next
+        lappend order $next
+        set current $next
+    }
+
+    foreach key [dict keys $needed] {
+        if {![dict exists $needed $key]} {
+            continue
+        }
+        lassign $key kind from to
+        set pair [find_pair $words $current $kind $from $to]
+        foreach address $pair {
+            dict unset needed "[relation $current $address] [lindex $words $current] [lindex $words $address]"
+            lappend order $address
+            set current $address
+        }
+    }
+    return $order
+}
+
+# Two reads: a word of code from, then one of code to in the given relation
+proc stimulus::find_pair {words current kind from to} {
+    set size [llength $words]
+    for {set first 0} {$first < $size} {incr first} {
+        if {[lindex $words $first] != $from} {
+            continue
+        }
+        for {set second 0} {$second < $size} {incr second} {
+            if {$second != $first && [lindex $words $second] == $to
+                    && [relation $first $second] eq $kind} {
+                if {$first == $current} {
+                    return [list $second]
+                }
+                return [list $first $second]
+            }
+        }
+    }
+    error "the pattern has no $kind transition from code $from to code $to"
+}
+
+# Every ordered pair of codes in one column, as a de Bruijn sequence, then
+# the all-zero group next to code 3 in another group both ways.
+proc stimulus::tail_order {words} {
+    variable columns
+    variable group_width
+
+    set column [busiest_column $words 0]
+    set by_code [dict create]
+    for {set row 0} {$row < [llength $words] / $columns} {incr row} {
+        set address [expr {$row * $columns + $column}]
+        dict lappend by_code [lindex $words $address] $address
+    }
+    set order {}
+    foreach code {0 0 1 0 2 0 3 1 1 2 1 3 2 2 3 3 0} {
+        if {![dict exists $by_code $code]} {
+            error "column $column holds no code $code"
+        }
+        lappend order [lindex [dict get $by_code $code] 0]
+    }
+
+    set zero_group [zero_group $words]
+    set three ""
+    for {set address 0} {$address < [llength $words]} {incr address} {
+        if {[lindex $words $address] == 3 && [relation $address $zero_group] eq "across"} {
+            set three $address
+            break
+        }
+    }
+    if {$three eq ""} {
+        error "no code 3 outside the all-zero group"
+    }
+    lappend order $zero_group $three [expr {$zero_group + 1}] $three [expr {$zero_group + 3}]
+    return $order
+}
+
+# The column holding the most words of one code
+proc stimulus::busiest_column {words code} {
+    variable columns
+    set best 0
+    set best_count -1
+    for {set column 0} {$column < $columns} {incr column} {
+        set count 0
+        for {set address $column} {$address < [llength $words]} {incr address $columns} {
+            if {[lindex $words $address] == $code} {
+                incr count
+            }
+        }
+        if {$count > $best_count} {
+            set best $column
+            set best_count $count
+        }
+    }
+    return $best
+}
+
+# The first word of a row group whose four words are all code 0
+proc stimulus::zero_group {words} {
+    variable group_width
+    for {set address 0} {$address < [llength $words]} {incr address $group_width} {
+        if {[lrange $words $address [expr {$address + $group_width - 1}]] eq {0 0 0 0}} {
+            return $address
+        }
+    }
+    error "the pattern has no group of four code 0 words in one row"
+}
+
+# WAVEFORMS
+proc stimulus::level {bit} {
+    return [expr {$bit ? "{vdd}" : "0"}]
+}
+
+# A PWL source that holds its level and moves with a full edge at each change.
+# changes is a list of time (ns, 50 % point) and new value, in time order.
+proc stimulus::pwl {name node initial changes} {
+    variable edge_ns
+    set half [expr {$edge_ns / 2}]
+    set points [list 0 [level $initial]]
+    set value $initial
+    foreach {time next} $changes {
+        if {$next == $value} {
+            continue
+        }
+        lappend points [format %.3fn [expr {$time - $half}]] [level $value]
+        lappend points [format %.3fn [expr {$time + $half}]] [level $next]
+        set value $next
+    }
+    set lines [list "$name $node 0 pwl("]
+    foreach {time voltage} $points {
+        lappend lines "+ $time $voltage"
+    }
+    lappend lines "+ )"
+    return [join $lines "\n"]
+}
+
+# Clock edges as time and value pairs; cycles is a list of start time and duty
+proc stimulus::clock_changes {cycles} {
+    variable period_ns
+    set changes {}
+    foreach {start duty} $cycles {
+        lappend changes $start 1 [expr {$start + $duty * $period_ns}] 0
+    }
+    return $changes
+}
+
+proc stimulus::address_changes {reads} {
+    variable setup_ns
+    set changes {}
+    foreach {edge address} $reads {
+        lappend changes [expr {$edge - $setup_ns}] $address
+    }
+    return $changes
+}
+
+proc stimulus::bit_changes {changes bit} {
+    set result {}
+    foreach {time address} $changes {
+        lappend result $time [expr {($address >> $bit) & 1}]
+    }
+    return $result
+}
+
+proc stimulus::sources {clock pd reads initial_address stop_ns} {
+    set lines {}
+    lappend lines [pwl vclk_source clk_source 0 $clock]
+    lappend lines [pwl vpd_source pd_source 1 $pd]
+    set changes [address_changes $reads]
+    for {set bit 0} {$bit < 8} {incr bit} {
+        lappend lines [pwl va${bit}_source a${bit}_source [expr {($initial_address >> $bit) & 1}] [bit_changes $changes $bit]]
+    }
+    lappend lines ".param t_stop = [format %.1fn $stop_ns]"
+    lappend lines ".csparam t_stop = {t_stop}"
+    return [join $lines "\n"]
+}
+
+proc stimulus::write_file {path header body} {
+    set channel [open $path w]
+    puts $channel $header
+    puts $channel $body
+    close $channel
+}
+
+# READ BENCH
+proc stimulus::read_bench {words source folder} {
+    variable period_ns
+    variable first_edge
+    variable release_edge
+    variable duty_main
+    variable duty_tail
+
+    set main [main_order $words]
+    set tail [tail_order $words]
+    set count [expr {[llength $main] + [llength $tail]}]
+    set last_edge [expr {$first_edge + $count}]
+
+    set cycles {}
+    for {set edge 1} {$edge <= $last_edge} {incr edge} {
+        set duty [expr {$edge - $first_edge < [llength $main] ? $duty_main : $duty_tail}]
+        lappend cycles [expr {$edge * $period_ns}] $duty
+    }
+    set pd [list [expr {$release_edge * $period_ns + 0.3}] 0]
+
+    set reads {}
+    set expect [list "read edge_ns duty address code"]
+    set index 0
+    foreach address [concat $main $tail] {
+        set edge [expr {($first_edge + $index) * $period_ns}]
+        set duty [expr {$index < [llength $main] ? $duty_main : $duty_tail}]
+        lappend reads $edge $address
+        lappend expect "$index $edge $duty $address [lindex $words $address]"
+        incr index
+    }
+
+    # The all-zero group's wordlines carry the heaviest load, so the bench keeps them
+    variable columns
+    variable group_width
+    set zero [zero_group $words]
+    set row [expr {$zero / $columns}]
+    set group [expr {($zero % $columns) / $group_width}]
+    set probes ".save v(xdut.wl${row}_$group) v(xdut.wlr$row)"
+
+    # Power is taken over the main reads, where every cycle is a read
+    set first_ns [expr {$first_edge * $period_ns}]
+    set main_ns [expr {($first_edge + [llength $main]) * $period_ns}]
+    append probes "\n.param t_first = ${first_ns}n t_main = ${main_ns}n"
+    append probes "\n.csparam t_first = {t_first}\n.csparam t_main = {t_main}"
+
+    set header "* Read bench inputs, generated by scripts/stimulus.tcl from $source"
+    write_file [file join $folder read_stimulus.spice] $header \
+        [sources [clock_changes $cycles] $pd $reads [lindex $main 0] [expr {($last_edge + 1) * $period_ns}]]\n$probes
+    write_file [file join $folder read_expect.txt] [join $expect "\n"] ""
+}
+
+# WAKE BENCH
+# Two reads, power-down with the clock stopped one cycle later, a restart of
+# the clock and a release just after its first edge. The first read after
+# the wake count is a code 3 word in a column not read before.
+proc stimulus::wake_bench {words source folder} {
+    variable period_ns
+    variable columns
+    variable first_edge
+    variable release_edge
+    variable duty_tail
+
+    set before [list 0 1]
+    set stop_edge [expr {$first_edge + [llength $before]}]
+    set restart_edge 30
+    set wake_edge [expr {$restart_edge + 4}]
+
+    set after ""
+    for {set address 0} {$address < [llength $words]} {incr address} {
+        set column [expr {$address % $columns}]
+        if {[lindex $words $address] == 3 && $column ni [lmap word $before {expr {$word % $columns}}]
+                && [relation $address [lindex $before end]] eq "across"} {
+            set after $address
+            break
+        }
+    }
+    if {$after eq ""} {
+        error "no code 3 word outside the columns read before power-down"
+    }
+
+    set cycles {}
+    for {set edge 1} {$edge <= $stop_edge} {incr edge} {
+        lappend cycles [expr {$edge * $period_ns}] $duty_tail
+    }
+    for {set edge $restart_edge} {$edge <= $wake_edge + 1} {incr edge} {
+        lappend cycles [expr {$edge * $period_ns}] $duty_tail
+    }
+    set assert_ns [expr {($first_edge + [llength $before]) * $period_ns - 3.0}]
+    set release_ns [expr {$restart_edge * $period_ns + 0.3}]
+    set pd [list [expr {$release_edge * $period_ns + 0.3}] 0 $assert_ns 1 $release_ns 0]
+
+    set reads {}
+    set index 0
+    foreach address $before {
+        lappend reads [expr {($first_edge + $index) * $period_ns}] $address
+        incr index
+    }
+    lappend reads [expr {$wake_edge * $period_ns}] $after
+    lappend reads [expr {($wake_edge + 1) * $period_ns}] $after
+
+    set values [list \
+        "assert_ns = $assert_ns" \
+        "stop_ns = [expr {$stop_edge * $period_ns + $duty_tail * $period_ns}]" \
+        "restart_ns = [expr {$restart_edge * $period_ns}]" \
+        "release_ns = $release_ns" \
+        "read_edge_ns = [expr {$wake_edge * $period_ns}]" \
+        "address = $after" \
+        "code = [lindex $words $after]"]
+
+    set times {}
+    foreach line [lrange $values 0 4] {
+        lassign $line name _ value
+        lappend times ".csparam $name = $value"
+    }
+
+    set header "* Wake bench inputs, generated by scripts/stimulus.tcl from $source"
+    write_file [file join $folder wake_stimulus.spice] $header \
+        [sources [clock_changes $cycles] $pd $reads [lindex $before 0] [expr {($wake_edge + 2) * $period_ns}]]\n[join $times "\n"]
+    write_file [file join $folder wake_expect.txt] [join $values "\n"] ""
+}
+
+proc stimulus::main {arguments} {
+    if {[llength $arguments] != 2} {
+        error "usage: tclsh scripts/stimulus.tcl PATTERN.hex OUTDIR"
+    }
+    lassign $arguments source folder
+    set words [gen_array::read_pattern $source]
+    file mkdir $folder
+    read_bench $words $source $folder
+    wake_bench $words $source $folder
+}
+
+if {[info script] eq $argv0} {
+    if {[catch {stimulus::main $argv} message]} {
+        puts stderr "stimulus: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,93 @@
+source [file join [file dirname [info script]] helpers.tcl]
+
+set script scripts/stimulus.tcl
+set pattern [file join $cases pattern.hex]
+
+proc stimulus_run {pattern} {
+    set folder [file join [temporaryDirectory] stimulus]
+    file delete -force $folder
+    lassign [run_script $::script $pattern $folder] code output
+    return [list $code $output $folder]
+}
+
+proc expect_rows {folder} {
+    set rows {}
+    foreach line [lrange [split [string trim [read_text [file join $folder read_expect.txt]]] "\n"] 1 end] {
+        lappend rows $line
+    }
+    return $rows
+}
+
+proc relation {from to} {
+    if {$from % 16 == $to % 16} {
+        return column
+    }
+    if {($from % 16) / 4 == ($to % 16) / 4} {
+        return group
+    }
+    return across
+}
+
+test stimulus-every-word "the 48 % part reads every word of the pattern" -body {
+    lassign [stimulus_run $pattern] code output folder
+    set words [split [string trim [read_text $pattern]] "\n"]
+    set seen {}
+    set wrong 0
+    foreach row [expect_rows $folder] {
+        lassign $row read edge duty address value
+        if {$duty == 0.48} {
+            lappend seen $address
+        }
+        if {$value != [lindex $words $address]} {
+            incr wrong
+        }
+    }
+    list $code [llength [lsort -unique $seen]] $wrong
+} -result {0 256 0}
+
+test stimulus-transitions "every code follows every code in the column, the group and across" -body {
+    lassign [stimulus_run $pattern] code output folder
+    set covered {}
+    set previous ""
+    foreach row [expect_rows $folder] {
+        lassign $row read edge duty address value
+        if {$previous ne ""} {
+            lassign $previous from from_code
+            lappend covered "[relation $from $address] $from_code $value"
+        }
+        set previous [list $address $value]
+    }
+    llength [lsort -unique $covered]
+} -result 48
+
+test stimulus-timing "reads start at 60 ns, one a cycle, and end at 52 % duty" -body {
+    lassign [stimulus_run $pattern] code output folder
+    set rows [expect_rows $folder]
+    list [lindex $rows 0 1] [lindex $rows 1 1] [lindex $rows end 2] [lindex $rows 0 2]
+} -result {60.0 70.0 0.52 0.48}
+
+test stimulus-wake "after power-down the first read is code 3 in a new column of another group" -body {
+    lassign [stimulus_run $pattern] code output folder
+    set values [read_text [file join $folder wake_expect.txt]]
+    regexp {address = (\d+)} $values -> address
+    regexp {code = (\d+)} $values -> value
+    regexp {release_ns = (\S+)} $values -> release
+    regexp {read_edge_ns = (\S+)} $values -> edge
+    list $value [expr {$address % 16 > 1}] [relation 1 $address] [format %.1f [expr {$edge - $release}]]
+} -result {3 1 across 39.7}
+
+test stimulus-no-zero-group "a pattern without an all-zero group fails" -body {
+    set words {}
+    for {set n 0} {$n < 256} {incr n} {
+        lappend words [expr {($n + $n / 16) % 4}]
+    }
+    lassign [stimulus_run [write_temp plain.hex [join $words "\n"]\n]] code output folder
+    list $code [string match "*no group of four code 0 words*" $output]
+} -result {1 1}
+
+test stimulus-bad-pattern "a short pattern fails with its line" -body {
+    lassign [stimulus_run [write_temp short.hex "0\n1\n2\n"]] code output folder
+    list $code [string match "*:3: file ends after 3 words*" $output]
+} -result {1 1}
+
+cleanupTests
