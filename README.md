@@ -129,8 +129,9 @@ and mux logic, 0.27 uA in the comparators, 0.26 uA in the bias).
 One read run takes 36 CPU minutes at tt and up to 43 at the other corners
 (measured with `signoff sim ... read -j 5`, five corners at once), against a
 target of 15. One levels run takes about 24 CPU seconds against a target of
-10, one offset run about 5.5 s and one wake run about 5 minutes. The CI log
-gives the time of each check of the whole run.
+10, one offset run about 5.5 s and one wake run about 5 minutes. The whole
+of `.ci/run` on a clean clone took 44 minutes on 8 cores (291 CPU minutes),
+of which the spec check took 2662 s.
 
 ## Layout of the repository
 
