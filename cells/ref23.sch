@@ -15,7 +15,7 @@ C {lab_pin.sym} 220 -30 0 1 {name=p5 lab=bl}
 C {lab_pin.sym} 180 0 0 0 {name=p6 lab=vss}
 C {lab_pin.sym} 220 30 0 1 {name=p7 lab=vss}
 C {lab_pin.sym} 220 0 0 1 {name=p8 lab=vss}
-T {W=1.44u off: drain width on bl made up to 2.525u so every column has the same capacitance} 240 -20 0 0 0.2 0.2 {}
+T {W=1.44u off: drain width on rbl made up to 2.525u to match a column of code 00 cells} 240 -20 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -100 0 0 {name=p9 lab=bl}
 C {ipin.sym} -200 -80 0 0 {name=p10 lab=wl}
 C {iopin.sym} -200 -60 0 0 {name=p11 lab=vss}
