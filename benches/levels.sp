@@ -130,11 +130,13 @@ xbias vddbias 0 ibias pd kick vclamp vpb bias
 xread vddld vddcmp 0 bd rb0 rb1 rb2 vpb vclamp pre sae pd rdyi d0 d1 rdy done readchan
 
 * PROBES
-* Small-signal current into each node, zero in the transient and the operating point
-iprobebd 0 bd dc 0 ac 1
-iprobe0 0 rb0 dc 0 ac 0
-iprobe1 0 rb1 dc 0 ac 0
-iprobe2 0 rb2 dc 0 ac 0
+* One port a node, so a single operating point gives all four impedances.
+* z0 stays 1000 times under rshunt, whose shunt on the port's own node pulls
+* each impedance 0.1 % low, and as a 1 GOhm load it moves a level by 3 uV.
+vportbd bd 0 dc 0 portnum 1 z0=1e9
+vport0 rb0 0 dc 0 portnum 2 z0=1e9
+vport1 rb1 0 dc 0 portnum 3 z0=1e9
+vport2 rb2 0 dc 0 portnum 4 z0=1e9
 
 .save v(bd) v(rb0) v(rb1) v(rb2) v(bl0) v(bl1) v(bl2) v(bl3)
 .save v(bl4) v(rbl0) v(rbl1) v(rbl2) v(ibias) v(vclamp) v(vpb) v(xbias.vl)
@@ -143,9 +145,16 @@ iprobe2 0 rb2 dc 0 ac 0
 .control
 set num_threads=1
 
-* SPICE's default tolerance moves every gap by under 0.1 mV against the
-* sign-off setting of 1e-4 and halves the run time.
-option reltol=1e-3
+* SPICE's default tolerance with trapezoidal integration keeps every level
+* and gap within 0.35 mV of a run at reltol 1e-4 with a 0.1 ns step, in a
+* fifth fewer steps than gear, which was 0.9 mV off at the same tolerance.
+option reltol=1e-3 method=trap
+
+* Direct Newton fails on every bias here and gmin stepping then takes about
+* 800 iterations at tt, so source stepping goes first. It reaches the same
+* point in about 130 at tt.
+option noopiter gminsteps=0
+
 tran 0.5n 50n
 
 * NODES AT THE SENSE INSTANTS
@@ -234,61 +243,73 @@ echo "i_loads = $&i_loads" >> levels_values.txt
 alter vpre dc = 0
 alter vwlin dc = $&vdd_value
 alter vsae dc = 0
+
+* The .save list above would drop the Z matrix of sp, which is written only
+* when every vector is saved
+save all
+
 alter vca0 dc = 0
 alter vca1 dc = 0
-ac dec 20 100k 10g
-meas ac r_code0 find vm(bd) at=100k
+sp dec 20 100k 10g
+let z_code0 = mag(Z_1_1)
+meas ac r_code0 find z_code0 at=100k
 let corner_code0 = r_code0/sqrt(2)
-meas ac f3_code0 when vm(bd)=corner_code0
+meas ac f3_code0 when z_code0=corner_code0
 echo "r_code0 = $&r_code0" >> levels_values.txt
 echo "f3_code0 = $&f3_code0" >> levels_values.txt
+
 alter vca0 dc = $&vdd_value
 alter vca1 dc = 0
-ac dec 20 100k 10g
-meas ac r_code1 find vm(bd) at=100k
+sp dec 20 100k 10g
+let z_code1 = mag(Z_1_1)
+meas ac r_code1 find z_code1 at=100k
 let corner_code1 = r_code1/sqrt(2)
-meas ac f3_code1 when vm(bd)=corner_code1
+meas ac f3_code1 when z_code1=corner_code1
 echo "r_code1 = $&r_code1" >> levels_values.txt
 echo "f3_code1 = $&f3_code1" >> levels_values.txt
+
 alter vca0 dc = 0
 alter vca1 dc = $&vdd_value
-ac dec 20 100k 10g
-meas ac r_code2 find vm(bd) at=100k
+sp dec 20 100k 10g
+let z_code2 = mag(Z_1_1)
+meas ac r_code2 find z_code2 at=100k
 let corner_code2 = r_code2/sqrt(2)
-meas ac f3_code2 when vm(bd)=corner_code2
+meas ac f3_code2 when z_code2=corner_code2
 echo "r_code2 = $&r_code2" >> levels_values.txt
 echo "f3_code2 = $&f3_code2" >> levels_values.txt
+
 alter vca0 dc = $&vdd_value
 alter vca1 dc = $&vdd_value
-ac dec 20 100k 10g
-meas ac r_code3 find vm(bd) at=100k
+sp dec 20 100k 10g
+let z_code3 = mag(Z_1_1)
+meas ac r_code3 find z_code3 at=100k
 let corner_code3 = r_code3/sqrt(2)
-meas ac f3_code3 when vm(bd)=corner_code3
+meas ac f3_code3 when z_code3=corner_code3
 echo "r_code3 = $&r_code3" >> levels_values.txt
 echo "f3_code3 = $&f3_code3" >> levels_values.txt
-alter @iprobebd[acmag] = 0
-alter @iprobe0[acmag] = 1
-ac dec 20 100k 10g
-meas ac r_rb0 find vm(rb0) at=100k
+
+* REFERENCE NODES
+* From the operating point of code 3, open-circuit impedance of ports 2 to 4
+let z_rb0 = mag(Z_2_2)
+meas ac r_rb0 find z_rb0 at=100k
 let corner_rb0 = r_rb0/sqrt(2)
-meas ac f3_rb0 when vm(rb0)=corner_rb0
+meas ac f3_rb0 when z_rb0=corner_rb0
 echo "r_rb0 = $&r_rb0" >> levels_values.txt
 echo "f3_rb0 = $&f3_rb0" >> levels_values.txt
-alter @iprobe0[acmag] = 0
-alter @iprobe1[acmag] = 1
-ac dec 20 100k 10g
-meas ac r_rb1 find vm(rb1) at=100k
+let z_rb1 = mag(Z_3_3)
+meas ac r_rb1 find z_rb1 at=100k
 let corner_rb1 = r_rb1/sqrt(2)
-meas ac f3_rb1 when vm(rb1)=corner_rb1
+meas ac f3_rb1 when z_rb1=corner_rb1
 echo "r_rb1 = $&r_rb1" >> levels_values.txt
 echo "f3_rb1 = $&f3_rb1" >> levels_values.txt
-alter @iprobe1[acmag] = 0
-alter @iprobe2[acmag] = 1
-ac dec 20 100k 10g
-meas ac r_rb2 find vm(rb2) at=100k
+let z_rb2 = mag(Z_4_4)
+meas ac r_rb2 find z_rb2 at=100k
 let corner_rb2 = r_rb2/sqrt(2)
-meas ac f3_rb2 when vm(rb2)=corner_rb2
+meas ac f3_rb2 when z_rb2=corner_rb2
 echo "r_rb2 = $&r_rb2" >> levels_values.txt
 echo "f3_rb2 = $&f3_rb2" >> levels_values.txt
+
+* CPU TIME
+rusage time
 .endc
 .end
