@@ -18,10 +18,32 @@ set num_threads=1
 * The decisions carry tens of millivolts, so SPICE's default tolerance serves
 * here and halves the run time against the sign-off setting of 1e-4.
 option reltol=1e-3
-tran 1n $&t_stop
+
+* FIRST READ AFTER THE WAKE COUNT
+* The run ends 9.8 ns after the first read's edge, past the sample at 9.5 ns.
+* Only when that read is not plainly a code 3 with rdy is the bench run again
+* through the second read, on which the measurement then falls back.
+* A print step of 5 ns lets the power-down stretch take longer steps, which
+* saves 8 % of the iterations and moves the power-down current by 0.4 %.
+let read_end = read_edge_ns*1n + 9.8n
+tran 5n $&read_end
+let settle_from = read_edge_ns*1n + 9n
+let high = 0.75*vdd_value
+let rdy_min = 0
+let d0_min = 0
+let d1_min = 0
+meas tran rdy_min min v(rdy) from=$&settle_from to=$&read_end
+meas tran d0_min min v(d0) from=$&settle_from to=$&read_end
+meas tran d1_min min v(d1) from=$&settle_from to=$&read_end
+if rdy_min < high or d0_min < high or d1_min < high
+  tran 5n $&t_stop
+end
 
 * POWER-DOWN CURRENT
-* The clock stops one cycle after pd; 60 ns later every node has settled.
+* The clock stops one cycle after pd. The current still falls long after
+* that (at tt it averages 70 nA from 60 to 110 ns after the stop and 47 nA
+* from 610 to 710 ns), so the window keeps its place from 60 ns after the
+* stop to the restart.
 let pd_from = stop_ns*1n + 60n
 let pd_to = restart_ns*1n - 5n
 let i_total = i(vwl) + i(vld) + i(vbias) + i(vcmp) + i(vlog)
@@ -60,5 +82,8 @@ set wr_singlescale
 set wr_vecnames
 unlet ibias vib#branch vwl#branch vld#branch vbias#branch vcmp#branch vlog#branch i_total
 wrdata wake_wave.txt all
+
+* CPU TIME
+rusage time
 .endc
 .end

@@ -4,7 +4,7 @@ source [file join $here lib waves.tcl]
 
 namespace eval measure_wake {
     variable sample_ns 9.5
-    variable reads 2       ;# the bench reads the same word twice after the wake count
+    variable reads 2       ;# the bench simulates the second read only after a wrong first one
 }
 
 proc measure_wake::measure {wave_path values_path expect_path} {

@@ -301,13 +301,16 @@ proc stimulus::read_bench {words source folder} {
 proc stimulus::wake_bench {words source folder} {
     variable period_ns
     variable columns
-    variable first_edge
-    variable release_edge
     variable duty_tail
 
+    # The operating point is already powered down, so the first release comes
+    # after edge 1 rather than the read bench's edge 2. The restart keeps its
+    # distance from the stop, because the power-down current still falls there.
+    set release_edge 1
+    set first_edge [expr {$release_edge + 4}]
     set before [list 0 1]
     set stop_edge [expr {$first_edge + [llength $before]}]
-    set restart_edge 30
+    set restart_edge 29
     set wake_edge [expr {$restart_edge + 4}]
 
     set after ""

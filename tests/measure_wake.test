@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] helpers.tcl]
 set script scripts/measure_wake.tcl
 
 # Release at 300.3 ns, reads at 340 and 350 ns of a code 3 word
-proc wake_case {overrides} {
+proc wake_case {overrides {end 360}} {
     set signals [dict create \
         clk {0 {340 1.2 345.2 0 350 1.2 355.2 0}} \
         pd  {1.2 {300.3 0}} \
@@ -13,7 +13,7 @@ proc wake_case {overrides} {
         xdut.vclamp {0.9 {}} \
         xdut.vpb {0.7 {}} \
         xdut.kick {0 {}}]
-    return [step_table [dict merge $signals $overrides] 360]
+    return [step_table [dict merge $signals $overrides] $end]
 }
 
 set values_text {vdd = 1.2
@@ -53,6 +53,11 @@ test wake-order "the later of the two data edges counts, in either order" -body 
     lassign [measure [wake_case {d0 {0 {345.5 1.2}} d1 {0 {345.6 1.2}}}] $values_text $expect_text] code output
     printed $output wake_ns
 } -result 45.3
+
+test wake-first-only "a run that ends after the first read's sample needs no second read" -body {
+    lassign [measure [wake_case {} 349.8] $values_text $expect_text] code output
+    list $code [printed $output wake_ns]
+} -result {0 45.3}
 
 test wake-second-read "a wrong first read moves the wake time to the second" -body {
     lassign [measure [wake_case {d0 {0 {345.6 1.2 346 0 355.7 1.2}}}] $values_text $expect_text] code output

@@ -76,6 +76,15 @@ test stimulus-wake "after power-down the first read is code 3 in a new column of
     list $value [expr {$address % 16 > 1}] [relation 1 $address] [format %.1f [expr {$edge - $release}]]
 } -result {3 1 across 39.7}
 
+test stimulus-wake-stretch "the clock stops one cycle after pd and restarts 214.8 ns later" -body {
+    lassign [stimulus_run $pattern] code output folder
+    set values [read_text [file join $folder wake_expect.txt]]
+    regexp {assert_ns = (\S+)} $values -> assert
+    regexp {stop_ns = (\S+)} $values -> stop
+    regexp {restart_ns = (\S+)} $values -> restart
+    list [format %.1f [expr {$stop - $assert}]] [format %.1f [expr {$restart - $stop}]]
+} -result {8.2 214.8}
+
 test stimulus-no-zero-group "a pattern without an all-zero group fails" -body {
     set words {}
     for {set n 0} {$n < 256} {incr n} {
