@@ -10,7 +10,7 @@ CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 PATTERN ?= tests/cases/pattern.hex
 CORNER ?= tt
 
-.PHONY: all cells array seq test check read-tt clean
+.PHONY: all cells array seq test check bench-cpu read-tt clean
 
 all: cells array seq
 
@@ -62,7 +62,20 @@ check: all test
 	    signoff run $$config || status=1; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; \
+	$(MAKE) --no-print-directory bench-cpu; \
 	exit $$status
+
+# ngspice's total analysis time of each run in the last signoff run, summed by bench
+BENCHES := read wake levels offset loop
+
+bench-cpu:
+	@echo "analysis CPU minutes by bench:"; \
+	for bench in $(BENCHES); do \
+	    awk -v bench=$$bench '/^Total analysis time/ {last[FILENAME] = $$NF} \
+	        END {for (run in last) {sum += last[run]; count++} \
+	            printf "  %-7s %7.1f in %d runs\n", bench, sum / 60, count}' \
+	        $$(ls build/signoff/fogquad/spec/$$bench/*/run.log 2>/dev/null) < /dev/null; \
+	done
 
 clean:
 	rm -rf build

@@ -60,5 +60,8 @@ let phase_deg = 180/pi*ph(loop)
 set wr_singlescale
 set wr_vecnames
 wrdata loop_gain.txt gain_db phase_deg
+
+* CPU TIME
+rusage time
 .endc
 .end

@@ -125,6 +125,9 @@ foreach cm 0.13 0.21 0.30
   let index = $index + 1
   set index = "$&index"
 end
+
+* CPU TIME
+rusage time
 .endc
 
 .end

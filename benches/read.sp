@@ -99,5 +99,8 @@ unlet xdut.bl0 xdut.bl1 xdut.bl2 xdut.bl3 xdut.bl4 xdut.bl5 xdut.bl6 xdut.bl7 xd
 set wr_singlescale
 set wr_vecnames
 wrdata read_wave.txt all
+
+* CPU TIME
+rusage time
 .endc
 .end
