@@ -150,11 +150,9 @@ set num_threads=1
 * fifth fewer steps than gear, which was 0.9 mV off at the same tolerance.
 option reltol=1e-3 method=trap
 
-* Direct Newton fails on every bias here and gmin stepping then takes about
-* 800 iterations at tt, so source stepping goes first. It reaches the same
-* point in about 130 at tt.
-option noopiter gminsteps=0
-
+* Source stepping alone (noopiter gminsteps=0) reached each operating point
+* in a sixth of the iterations of gmin stepping, but failed in 2 of the 30
+* sf_hot samples, so the default order stays.
 tran 0.5n 50n
 
 * NODES AT THE SENSE INSTANTS

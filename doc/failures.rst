@@ -104,3 +104,47 @@ Whole macro benches
   a singular internal node of the PSP model and is not used.
 - One levels run took 43 s. The tolerance of 1e-3 moves every gap by less
   than 0.1 mV and brings it to about 24 s, still above the 10 s target.
+- The read bench still took 36 to 43 CPU minutes a corner after the two
+  attempts above. A third round worked on the first 200 ns of the read deck
+  at tt and ss_cold, each setting compared with the same window at a
+  relative tolerance of 1e-4 (scratch runs, eight at a time on the machine).
+
+  - Device load takes 83 % of the transient, about 14 ms a Newton
+    iteration for 2057 PSP devices, at 4.3 iterations a time point and
+    about 130 time points a cycle. The points gather after the rising edge
+    (flops, decoder, wordline) and after the falling edge (latch, decoder,
+    precharge).
+  - Trapezoidal integration was 1.29 times faster, but at ss_cold it was
+    2.2 mV and 0.10 ns off the 1e-4 run, where gear at 1e-3 is 0.8 mV and
+    0.04 ns off, and it raised the smallest gap from 14.8 to 16.1 mV.
+    chgtol = 1e-13 was 1.37 times faster and 4.2 mV off, and trtol = 14
+    1.2 times faster and 1.1 mV off at tt. Trapezoidal integration with
+    chgtol = 1e-13 changed the data outputs (13 edges against 17). vntol,
+    abstol, itl4, maxord and an rshunt of 1 or 10 GOhm saved nothing, and
+    the lower shunts moved the gaps by 6 to 7 mV. The deck keeps gear at
+    1e-3.
+  - One NMOS a cell removed 238 off devices and made the window 1.12 times
+    faster.
+
+  The devices left are the sequencer (480, of which 416 in 13 flops, the
+  kit's smallest with a reset), the row decoder (436), the array (304), the
+  read channel (281) and the column mux (264). Reaching 15 CPU minutes a
+  corner needs about 2.5 times fewer device evaluations than this
+  architecture has, so the target stays open in signoff/pending with the
+  figure of the last CI run.
+- One levels run still took about 24 s. Four ports give the impedance of
+  all four nodes, so four operating points serve where seven did.
+  Trapezoidal integration came within 0.35 mV of a run at 1e-4 with a
+  0.1 ns step, where gear at 1e-3 was 0.9 mV off. Direct Newton fails at
+  every operating point and gmin stepping then takes about 800 iterations,
+  so source stepping alone was tried first. It needed about 130 iterations
+  and brought a run to about 11 s, but in CI it failed in 2 of the 30
+  sf_hot samples, which then ended in a failed transient operating point.
+  The default order was put back.
+- In the wake bench the power-down current never settled. At tt it averages
+  70 nA from 60 to 110 ns after the clock stops and 47 nA from 610 to
+  710 ns, and at ff_hot 1.69 and 1.59 uA, because vpb still creeps towards
+  vdd. The bench keeps its 215 ns window, so the figure is on
+  the high side. The run now ends just after the first read after the wake
+  count and runs on to the second read only when the first is wrong, which
+  saves about a fifth of the iterations.
