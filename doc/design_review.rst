@@ -5,8 +5,10 @@ Before any design work the plan was checked against the requirements alone,
 by working concrete cases through it by hand with no simulation. Each fault
 below comes with the case that shows it. A second reading of the plan and
 the requirements added cases R1 to R4, which we checked against the
-first-cut circuit. The covering bench names the signoff bench
-(``signoff sim signoff/fogquad.toml BENCH``) and the figure it prints.
+first-cut circuit. The review of the first whole macro added DR11 to DR23,
+of which the table holds those worked on so far. The covering bench names
+the signoff bench (``signoff sim signoff/fogquad.toml BENCH``) and the
+figure it prints.
 
 Findings
 --------
@@ -118,9 +120,10 @@ Findings
        cells carries about 30 fF more drain junction than a column of
        code 3, which breaks the 10 % match with the references.
      - serious
-     - Every cell and reference cell has the same total drain width, with an
-       off dummy device for the difference. The pattern has a column of 13
-       code 0 cells and one of 13 code 3 cells.
+     - Each data cell is one NMOS, so a data column's junction follows its
+       contents. Each reference cell is made up to the code 0 width with an
+       off device, so the references match the heaviest data column. The
+       pattern has a column of 13 code 0 cells and one of 13 code 3 cells.
      - read bench ``errors``; levels bench
    * - R2
      - With V_L at 0.40 V and the resistor spread, bitlines pass 0.4 V at
@@ -146,6 +149,25 @@ Findings
        part of the order at 52 % (latest sense), and the levels bench senses
        at 4.8 ns.
      - read bench ``access_tail_ns`` and ``errors``; levels bench
+   * - DR17
+     - The whole of CI took 291 CPU minutes, the read bench 36 to 43 a
+       corner, so a 2-core machine would pass CI's 120 minutes.
+     - serious
+     - The read deck was profiled and its tolerances measured against a run
+       at 1e-4, one NMOS a cell, a shorter wake bench and a levels bench
+       with four operating points. The read bench stays above its
+       15 minutes (see the design failures).
+     - ``make check`` prints the analysis CPU minutes of each bench, and
+       ``.ci/run`` the CPU time of the whole run
+   * - DR21
+     - cell1 to cell3 each carried a second, off transistor to equalize the
+       drain junctions, against one NMOS a cell, and the 238 extra devices
+       slowed every whole-macro run.
+     - moderate
+     - One NMOS a cell. A data column's junction now follows its contents,
+       and the pattern's columns of 13 code 0 and 13 code 3 cells cover
+       both ends.
+     - the cell schematics, and the read bench at every corner
 
 Not taken
 ---------

@@ -140,7 +140,8 @@ Whole macro benches
   so source stepping alone was tried first. It needed about 130 iterations
   and brought a run to about 11 s, but in CI it failed in 2 of the 30
   sf_hot samples, which then ended in a failed transient operating point.
-  The default order was put back.
+  The default order was put back, and a run took 12.3 to 20.8 s in the
+  next CI run, beside the five read runs, still above the 10 s target.
 - In the wake bench the power-down current never settled. At tt it averages
   70 nA from 60 to 110 ns after the clock stops and 47 nA from 610 to
   710 ns, and at ff_hot 1.69 and 1.59 uA, because vpb still creeps towards
