@@ -88,6 +88,11 @@ Row decoder and column mux
   when the driver edges change.
 - At ff_hot a cell0 gate leaks 29 nA at vdd and an on switch 2.8 nA/um2, so
   every mux switch is off in power-down.
+- With one NMOS a cell the columns lost the junction of the off devices,
+  so a floating unselected bitline is kicked higher as its wordline rises:
+  0.619 V at ff_hot against 0.574 V before. It is not mended yet. A keeper
+  on each bitline, switched only when the column changes, is the planned
+  fix, and bitline_limit stays open until then.
 
 Whole macro benches
 -------------------
