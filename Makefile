@@ -10,7 +10,7 @@ CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 PATTERN ?= tests/cases/pattern.hex
 CORNER ?= tt
 
-.PHONY: all cells array seq test check bench-cpu read-tt clean
+.PHONY: all cells array seq test check bench-cpu read-tt crossings clean
 
 all: cells array seq
 
@@ -43,9 +43,10 @@ build/spice/array.spice: $(PATTERN) scripts/gen_array.tcl
 	@mkdir -p build/spice
 	tclsh scripts/gen_array.tcl $(PATTERN) $@
 
-# One run writes the stimulus and expected data of the read and wake benches
+# One run writes the stimulus and expected data of the read and wake benches.
+# The qualification pattern must give every case the benches ask for.
 build/bench/read_stimulus.spice: $(PATTERN) scripts/stimulus.tcl scripts/gen_array.tcl
-	tclsh scripts/stimulus.tcl $(PATTERN) build/bench
+	tclsh scripts/stimulus.tcl $(if $(filter tests/cases/pattern.hex,$(PATTERN)),--full) $(PATTERN) build/bench
 
 # CHECKS
 test:
@@ -76,6 +77,25 @@ bench-cpu:
 	            printf "  %-7s %7.1f in %d runs\n", bench, sum / 60, count}' \
 	        $$(ls build/signoff/fogquad/spec/$$bench/*/run.log 2>/dev/null) < /dev/null; \
 	done
+
+# CROSSINGS
+# Each block's shortest bench once at every crossing, nominal devices only.
+# The figures of each run stay in build/crossings/CORNER-BENCH/spec/values.csv.
+CROSSINGS := ss_hot_low ff_hot_low ff_cold_high ss_cold_high ff_hot_rcslow ss_cold_rcfast
+CROSSING_BENCHES := levels offset loop wake
+
+crossings: all
+	@mkdir -p build/crossings; : > build/crossings/results.txt; status=0; \
+	for corner in $(CROSSINGS); do \
+	    for bench in $(CROSSING_BENCHES); do \
+	        command="signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 -j 1"; \
+	        echo "$$ $$command" | tee -a build/crossings/results.txt; \
+	        log=build/crossings/$$corner-$$bench.log; \
+	        $$command --out build/crossings/$$corner-$$bench > $$log 2>&1 || status=1; \
+	        tee -a build/crossings/results.txt < $$log; \
+	    done; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

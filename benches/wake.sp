@@ -11,6 +11,7 @@ fogquad wake bench: power-down with the clock stopped, then release and a first 
 
 .save v(clk) v(d0) v(d1) v(rdy) v(pd) v(ibias) i(vib) i(vwl) i(vld) i(vbias) i(vcmp) i(vlog)
 .save v(xdut.vclamp) v(xdut.vpb) v(xdut.kick)
+.save v(xdut.sae) v(xdut.bd) v(xdut.rb0) v(xdut.rb1) v(xdut.rb2)
 
 .control
 set num_threads=1

@@ -1,17 +1,19 @@
 set here [file dirname [info script]]
 source [file join $here lib figures.tcl]
 source [file join $here lib waves.tcl]
+source [file join $here lib sense.tcl]
 
 namespace eval measure_read {
     variable sample_ns 9.5     ;# data is sampled just before the next edge
     variable edge_window_ns 1.0
+    variable start_ns 0.05     ;# precharged start, just before the rising edge
 }
 
 proc measure_read::column {table name} {
     return [figures::column $table $name]
 }
 
-# The wordline columns of the all-zero group, which the stimulus saves
+# The wordline columns of the heaviest group, which the stimulus saves
 proc measure_read::wordline_columns {table} {
     set data {}
     set reference {}
@@ -26,19 +28,6 @@ proc measure_read::wordline_columns {table} {
         error "the waveforms must hold one data and one reference wordline"
     }
     return [list {*}$data [lindex $reference 0]]
-}
-
-# Signed distances of the data node from the references next to its code,
-# positive when the comparators see the right side
-proc measure_read::gaps {code bd references} {
-    set gaps {}
-    if {$code >= 1} {
-        lappend gaps [expr {$bd - [lindex $references [expr {$code - 1}]]}]
-    }
-    if {$code <= 2} {
-        lappend gaps [expr {[lindex $references $code] - $bd}]
-    }
-    return $gaps
 }
 
 proc measure_read::first {list} {
@@ -58,6 +47,7 @@ proc measure_read::last {list} {
 proc measure_read::measure {wave_path values_path expect_path} {
     variable sample_ns
     variable edge_window_ns
+    variable start_ns
 
     set values [figures::read_values $values_path]
     figures::require $values vdd i_wl i_ld i_bias i_cmp i_log p_pin v_ibias window_ns
@@ -82,6 +72,13 @@ proc measure_read::measure {wave_path values_path expect_path} {
     set cross(wordline) [waves::crossings $times [column $wave $wordline] $level]
     set bd [column $wave xdut.bd]
     set references [list [column $wave xdut.rb0] [column $wave xdut.rb1] [column $wave xdut.rb2]]
+    set nodes [dict create bd $bd rb0 [lindex $references 0] rb1 [lindex $references 1] rb2 [lindex $references 2]]
+    foreach name [dict keys $nodes] {
+        set starts($name) {}
+    }
+    foreach name {rb0 rb1 rb2} {
+        set sensed($name) {}
+    }
 
     set errors 0
     set access(main) {}
@@ -102,6 +99,9 @@ proc measure_read::measure {wave_path values_path expect_path} {
             error "read $index: no rising clock edge near $nominal ns"
         }
         set end [expr {$edge + 10.0}]
+        dict for {name node} $nodes {
+            lappend starts($name) [waves::sample $times $node [expr {$edge - $start_ns}]]
+        }
         set fall [first [waves::within $edges $edge $end 0]]
         if {$fall eq ""} {
             error "read $index: no falling clock edge"
@@ -148,7 +148,7 @@ proc measure_read::measure {wave_path values_path expect_path} {
             lappend output_delays [expr {$data_change - $latch_change}]
         }
 
-        # WORDLINE OF THE ALL-ZERO GROUP
+        # WORDLINE OF THE HEAVIEST GROUP
         if {$address / 16 == $zero_row && ($address % 16) / 4 == $zero_group} {
             set rise [first [waves::within $cross(wordline) $edge $end 1]]
             if {$rise eq ""} {
@@ -161,12 +161,10 @@ proc measure_read::measure {wave_path values_path expect_path} {
         set node [waves::sample $times $bd $sae]
         set at_sense [lmap reference $references {waves::sample $times $reference $sae}]
         lappend levels $node
-        lappend gaps {*}[gaps $code $node $at_sense]
-    }
-
-    set all_access [concat $access(main) $access(tail)]
-    if {[llength $all_access] == 0} {
-        error "the data outputs never change"
+        lappend gaps {*}[sense::gaps $code $node $at_sense]
+        foreach name {rb0 rb1 rb2} value $at_sense {
+            lappend sensed($name) $value
+        }
     }
 
     # POWER
@@ -192,7 +190,12 @@ proc measure_read::measure {wave_path values_path expect_path} {
 
     figures::emit errors $errors %d
     figures::emit reads [llength [column $expect read]] %d
-    figures::emit access_ns [figures::worst_max $all_access]
+    set all_access [concat $access(main) $access(tail)]
+    if {[llength $all_access] == 0} {
+        puts "note: no access time, because d0 and d1 never change in this run"
+    } else {
+        figures::emit access_ns [figures::worst_max $all_access]
+    }
     if {[llength $access(main)] > 0} {
         figures::emit access_main_ns [figures::worst_max $access(main)]
     }
@@ -218,6 +221,14 @@ proc measure_read::measure {wave_path values_path expect_path} {
         figures::emit output_ns [figures::worst_max $output_delays]
     }
     figures::emit level_min_v [figures::worst_min $levels]
+    foreach name {rb0 rb1 rb2} {
+        figures::emit sense_${name}_min_v [figures::worst_min $sensed($name)]
+        figures::emit sense_${name}_max_v [figures::worst_max $sensed($name)]
+    }
+    foreach name {bd rb0 rb1 rb2} {
+        figures::emit start_${name}_min_v [figures::worst_min $starts($name)]
+        figures::emit start_${name}_max_v [figures::worst_max $starts($name)]
+    }
     figures::emit read_gap_min_mv [expr {1000 * [figures::worst_min $gaps]}]
     if {[llength $bitline_maxima] > 0} {
         figures::emit bl_max_v [figures::worst_max $bitline_maxima]

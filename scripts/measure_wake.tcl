@@ -1,6 +1,7 @@
 set here [file dirname [info script]]
 source [file join $here lib figures.tcl]
 source [file join $here lib waves.tcl]
+source [file join $here lib sense.tcl]
 
 namespace eval measure_wake {
     variable sample_ns 9.5
@@ -58,6 +59,17 @@ proc measure_wake::measure {wave_path values_path expect_path} {
         break
     }
 
+    # MARGIN OF THE FIRST READ
+    set nominal [dict get $expect read_edge_ns]
+    set sae [lindex [waves::within [waves::crossings $times [figures::column $wave xdut.sae] $level] \
+        $nominal [expr {$nominal + 10.0}] 1] 0]
+    if {$sae eq ""} {
+        error "sae does not rise in the first read after the release"
+    }
+    set bd [waves::sample $times [figures::column $wave xdut.bd] $sae]
+    set references [lmap name {rb0 rb1 rb2} {waves::sample $times [figures::column $wave xdut.$name] $sae}]
+    set first_gap [tcl::mathfunc::min {*}[sense::gaps $code $bd $references]]
+
     # POWER-DOWN
     set microamps 1e6
     set supply [expr {[dict get $values i_pd_supply] * $microamps}]
@@ -72,6 +84,7 @@ proc measure_wake::measure {wave_path values_path expect_path} {
     figures::emit vclamp_v [dict get $values vclamp]
     figures::emit vpb_v [dict get $values vpb]
     figures::emit vpb_wake_error_mv [expr {1000 * ([dict get $values vpb_woken] - [dict get $values vpb])}]
+    figures::emit wake_gap_mv [expr {1000 * $first_gap}]
 
     if {$wake eq ""} {
         error "no correct read of code $code after the release"

@@ -10,6 +10,14 @@ namespace eval stimulus {
     variable duty_tail 0.52       ;# latest sense enable
     variable columns 16
     variable group_width 4
+    variable gaps {}              ;# cases the contents cannot give
+}
+
+proc stimulus::gap {text} {
+    variable gaps
+    if {$text ni $gaps} {
+        lappend gaps $text
+    }
 }
 
 # READ ORDER
@@ -30,7 +38,7 @@ proc stimulus::relation {from to} {
 # Every word once, in an order that puts every code after every other code
 # in the same column, in another column of the group and in another group.
 # The choice is greedy and deterministic; transitions still missing at the
-# end are appended as extra reads.
+# end are appended as extra reads, and those the contents lack are noted.
 proc stimulus::main_order {words} {
     set needed [dict create]
     foreach kind {column group across} {
@@ -73,6 +81,10 @@ proc stimulus::main_order {words} {
         }
         lassign $key kind from to
         set pair [find_pair $words $current $kind $from $to]
+        if {$pair eq ""} {
+            gap "no $kind transition from code $from to code $to"
+            continue
+        }
         foreach address $pair {
             dict unset needed "[relation $current $address] [lindex $words $current] [lindex $words $address]"
             lappend order $address
@@ -82,7 +94,8 @@ proc stimulus::main_order {words} {
     return $order
 }
 
-# Two reads: a word of code from, then one of code to in the given relation
+# Two reads: a word of code from, then one of code to in the given relation,
+# or none when the contents hold no such pair
 proc stimulus::find_pair {words current kind from to} {
     set size [llength $words]
     for {set first 0} {$first < $size} {incr first} {
@@ -99,14 +112,13 @@ proc stimulus::find_pair {words current kind from to} {
             }
         }
     }
-    error "the pattern has no $kind transition from code $from to code $to"
+    return {}
 }
 
 # Every ordered pair of codes in one column, as a de Bruijn sequence, then
-# the all-zero group next to code 3 in another group both ways.
+# the heaviest group next to the highest code in another group both ways.
 proc stimulus::tail_order {words} {
     variable columns
-    variable group_width
 
     set column [busiest_column $words 0]
     set by_code [dict create]
@@ -117,24 +129,37 @@ proc stimulus::tail_order {words} {
     set order {}
     foreach code {0 0 1 0 2 0 3 1 1 2 1 3 2 2 3 3 0} {
         if {![dict exists $by_code $code]} {
-            error "column $column holds no code $code"
+            continue
         }
         lappend order [lindex [dict get $by_code $code] 0]
     }
-
-    set zero_group [zero_group $words]
-    set three ""
-    for {set address 0} {$address < [llength $words]} {incr address} {
-        if {[lindex $words $address] == 3 && [relation $address $zero_group] eq "across"} {
-            set three $address
-            break
+    foreach code {0 1 2 3} {
+        if {![dict exists $by_code $code]} {
+            gap "column $column holds no code $code"
         }
     }
-    if {$three eq ""} {
-        error "no code 3 outside the all-zero group"
+
+    set heavy [heaviest_group $words]
+    set high [highest_across $words $heavy]
+    if {[lindex $words $high] != 3} {
+        gap "no code 3 outside the group at word $heavy"
     }
-    lappend order $zero_group $three [expr {$zero_group + 1}] $three [expr {$zero_group + 3}]
+    lappend order $heavy $high [expr {$heavy + 1}] $high [expr {$heavy + 3}]
     return $order
+}
+
+# The word of the highest code in another group, the first one on a tie
+proc stimulus::highest_across {words group_start} {
+    set best ""
+    for {set address 0} {$address < [llength $words]} {incr address} {
+        if {[relation $address $group_start] ne "across"} {
+            continue
+        }
+        if {$best eq "" || [lindex $words $address] > [lindex $words $best]} {
+            set best $address
+        }
+    }
+    return $best
 }
 
 # The column holding the most words of one code
@@ -157,15 +182,23 @@ proc stimulus::busiest_column {words code} {
     return $best
 }
 
-# The first word of a row group whose four words are all code 0
-proc stimulus::zero_group {words} {
+# The first word of the row group with the most code 0 words, the widest
+# cells, whose local wordline carries the heaviest load
+proc stimulus::heaviest_group {words} {
     variable group_width
+    set best 0
+    set best_count -1
     for {set address 0} {$address < [llength $words]} {incr address $group_width} {
-        if {[lrange $words $address [expr {$address + $group_width - 1}]] eq {0 0 0 0}} {
-            return $address
+        set count [llength [lsearch -all -exact [lrange $words $address [expr {$address + $group_width - 1}]] 0]]
+        if {$count > $best_count} {
+            set best $address
+            set best_count $count
         }
     }
-    error "the pattern has no group of four code 0 words in one row"
+    if {$best_count < $group_width} {
+        gap "no group of four code 0 words in one row"
+    }
+    return $best
 }
 
 # WAVEFORMS
@@ -274,12 +307,12 @@ proc stimulus::read_bench {words source folder} {
         incr index
     }
 
-    # The all-zero group's wordlines carry the heaviest load, so the bench keeps them
+    # The heaviest group's wordlines, which the bench keeps
     variable columns
     variable group_width
-    set zero [zero_group $words]
-    set row [expr {$zero / $columns}]
-    set group [expr {($zero % $columns) / $group_width}]
+    set heavy [heaviest_group $words]
+    set row [expr {$heavy / $columns}]
+    set group [expr {($heavy % $columns) / $group_width}]
     set probes ".save v(xdut.wl${row}_$group) v(xdut.wlr$row)"
 
     # Power is taken over the main reads, where every cycle is a read
@@ -313,17 +346,19 @@ proc stimulus::wake_bench {words source folder} {
     set restart_edge 29
     set wake_edge [expr {$restart_edge + 4}]
 
+    set columns_before [lmap word $before {expr {$word % $columns}}]
     set after ""
     for {set address 0} {$address < [llength $words]} {incr address} {
-        set column [expr {$address % $columns}]
-        if {[lindex $words $address] == 3 && $column ni [lmap word $before {expr {$word % $columns}}]
-                && [relation $address [lindex $before end]] eq "across"} {
+        if {[expr {$address % $columns}] in $columns_before
+                || [relation $address [lindex $before end]] ne "across"} {
+            continue
+        }
+        if {$after eq "" || [lindex $words $address] > [lindex $words $after]} {
             set after $address
-            break
         }
     }
-    if {$after eq ""} {
-        error "no code 3 word outside the columns read before power-down"
+    if {[lindex $words $after] != 3} {
+        gap "no code 3 word outside the columns read before power-down"
     }
 
     set cycles {}
@@ -367,15 +402,36 @@ proc stimulus::wake_bench {words source folder} {
     write_file [file join $folder wake_expect.txt] [join $values "\n"] ""
 }
 
+# Any valid contents give both benches. The qualification pattern must
+# cover every case (--full); for other contents the missing ones are listed.
 proc stimulus::main {arguments} {
+    variable gaps
+    set full [expr {[lindex $arguments 0] eq "--full"}]
+    if {$full} {
+        set arguments [lrange $arguments 1 end]
+    }
     if {[llength $arguments] != 2} {
-        error "usage: tclsh scripts/stimulus.tcl PATTERN.hex OUTDIR"
+        error "usage: tclsh scripts/stimulus.tcl ?--full? PATTERN.hex OUTDIR"
     }
     lassign $arguments source folder
     set words [gen_array::read_pattern $source]
     file mkdir $folder
     read_bench $words $source $folder
     wake_bench $words $source $folder
+
+    if {$full && [llength $gaps] > 0} {
+        error "$source does not cover every case: [join $gaps {; }]"
+    }
+    set lines {}
+    foreach text $gaps {
+        lappend lines $text
+        puts "stimulus: not covered: $text"
+    }
+    if {[llength $lines] == 0} {
+        set lines [list "every case is covered"]
+    }
+    write_file [file join $folder coverage.txt] \
+        "* Cases that $source cannot give, written by scripts/stimulus.tcl" [join $lines "\n"]
 }
 
 if {[info script] eq $argv0} {

@@ -88,6 +88,32 @@ test read-gap-sign "a level on the wrong side of its reference gives a negative 
     list $code [printed $output read_gap_min_mv]
 } -result {0 -10}
 
+test read-start-levels "the lowest and highest precharged start come from either read" -body {
+    lassign [measure [read_case {xdut.bd {0.4 {12 0.36 17 0.33 22 0.18}}}] $values_text $expect_text] code output
+    set first [list [printed $output start_bd_min_v] [printed $output start_bd_max_v]]
+    lassign [measure [read_case {xdut.bd {0.33 {12 0.36 17 0.4 22 0.18}}}] $values_text $expect_text] code output
+    list {*}$first [printed $output start_bd_min_v] [printed $output start_bd_max_v] [printed $output start_rb0_max_v]
+} -result {0.33 0.4 0.33 0.4 0.14}
+
+test read-sense-references "each reference at sae, lowest and highest, from either read" -body {
+    lassign [measure [read_case {xdut.rb2 {0.31 {18 0.29}}}] $values_text $expect_text] code output
+    set first [list [printed $output sense_rb2_min_v] [printed $output sense_rb2_max_v]]
+    lassign [measure [read_case {xdut.rb2 {0.29 {18 0.31}}}] $values_text $expect_text] code output
+    list {*}$first [printed $output sense_rb2_min_v] [printed $output sense_rb2_max_v] [printed $output sense_rb1_min_v]
+} -result {0.29 0.31 0.29 0.31 0.22}
+
+test read-still-outputs "contents whose outputs never change give errors and no access time" -body {
+    set expect "read edge_ns duty address code\n0 10.0 0.48 0 0\n1 20.0 0.52 1 0\n"
+    lassign [measure [read_case {d0 {0 {}} d1 {0 {}}}] $values_text $expect] code output
+    list $code [printed $output errors] [regexp -line {^access_ns = } $output] \
+        [string match "*no access time, because d0 and d1 never change*" $output]
+} -result {0 0 0 1}
+
+test read-still-wrong "outputs stuck at 0 count the errors of code 3 and 1" -body {
+    lassign [measure [read_case {d0 {0 {}} d1 {0 {}}}] $values_text $expect_text] code output
+    list $code [printed $output errors]
+} -result {0 3}
+
 test read-no-sae "a missing sense enable fails" -body {
     lassign [measure [read_case {xdut.sae {0 {}}}] $values_text $expect_text] code output
     list $code [string match "*sae never rises*" $output]

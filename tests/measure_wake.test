@@ -10,6 +10,11 @@ proc wake_case {overrides {end 360}} {
         rdy {0 {340.2 1.2}} \
         d0  {0 {345.6 1.2}} \
         d1  {0 {345.5 1.2}} \
+        xdut.sae {0 {345.0 1.2}} \
+        xdut.bd {0.4 {342 0.38}} \
+        xdut.rb0 {0.14 {}} \
+        xdut.rb1 {0.22 {}} \
+        xdut.rb2 {0.31 {}} \
         xdut.vclamp {0.9 {}} \
         xdut.vpb {0.7 {}} \
         xdut.kick {0 {}}]
@@ -46,8 +51,27 @@ proc measure {wave values expect} {
 test wake-known "wake time from the pd edge to the last data edge" -body {
     lassign [measure [wake_case {}] $values_text $expect_text] code output
     list $code [printed $output wake_ns] [printed $output pd_ua] [printed $output pd_supply_ua] \
-        [printed $output pd_wl_ua] [printed $output vpb_wake_error_mv] [printed $output ibias_pin_v]
-} -result {0 45.3 1.3 1.25 0.5 2 0.56}
+        [printed $output pd_wl_ua] [printed $output vpb_wake_error_mv] [printed $output ibias_pin_v] \
+        [printed $output wake_gap_mv]
+} -result {0 45.3 1.3 1.25 0.5 2 0.56 70}
+
+test wake-gap-sign "a first read on the wrong side of ref23 gives a negative margin" -body {
+    lassign [measure [wake_case {xdut.bd {0.4 {342 0.30}}}] $values_text $expect_text] code output
+    list $code [printed $output wake_gap_mv]
+} -result {0 -10}
+
+test wake-gap-code "a code 1 word is held to the nearer of its references, either side" -body {
+    set expect [string map {"code = 3" "code = 1"} $expect_text]
+    lassign [measure [wake_case {xdut.bd {0.4 {342 0.17}} d1 {0 {}}}] $values_text $expect] code output
+    set lower [printed $output wake_gap_mv]
+    lassign [measure [wake_case {xdut.bd {0.4 {342 0.2}} d1 {0 {}}}] $values_text $expect] code output
+    list $code $lower [printed $output wake_gap_mv]
+} -result {0 30 20}
+
+test wake-no-sae "a first read without sae fails" -body {
+    lassign [measure [wake_case {xdut.sae {0 {}}}] $values_text $expect_text] code output
+    list $code [string match "*sae does not rise*" $output]
+} -result {1 1}
 
 test wake-order "the later of the two data edges counts, in either order" -body {
     lassign [measure [wake_case {d0 {0 {345.5 1.2}} d1 {0 {345.6 1.2}}}] $values_text $expect_text] code output

@@ -85,14 +85,40 @@ test stimulus-wake-stretch "the clock stops one cycle after pd and restarts 214.
     list [format %.1f [expr {$stop - $assert}]] [format %.1f [expr {$restart - $stop}]]
 } -result {8.2 214.8}
 
-test stimulus-no-zero-group "a pattern without an all-zero group fails" -body {
+test stimulus-no-zero-group "the qualification run refuses contents without an all-zero group" -body {
     set words {}
     for {set n 0} {$n < 256} {incr n} {
         lappend words [expr {($n + $n / 16) % 4}]
     }
-    lassign [stimulus_run [write_temp plain.hex [join $words "\n"]\n]] code output folder
+    set path [write_temp plain.hex [join $words "\n"]\n]
+    set folder [file join [temporaryDirectory] stimulus]
+    lassign [run_script $script --full $path $folder] code output
     list $code [string match "*no group of four code 0 words*" $output]
 } -result {1 1}
+
+test stimulus-any-contents "contents of code 0 alone give both benches and list what they lack" -body {
+    lassign [stimulus_run [file join $cases contents_zero.hex]] code output folder
+    set rows [expect_rows $folder]
+    set coverage [read_text [file join $folder coverage.txt]]
+    set wake [read_text [file join $folder wake_expect.txt]]
+    list $code [llength $rows] [lsort -unique [lmap row $rows {lindex $row 4}]] \
+        [string match "*no column transition from code 0 to code 3*" $coverage] \
+        [string match "*no code 3 word outside the columns*" $output] \
+        [regexp {code = 0} $wake] [file exists [file join $folder read_stimulus.spice]] \
+        [file exists [file join $folder wake_stimulus.spice]]
+} -result {0 266 0 1 1 1 1 1}
+
+test stimulus-full-zero "the qualification run refuses contents of code 0 alone" -body {
+    set folder [file join [temporaryDirectory] stimulus]
+    lassign [run_script $script --full [file join $cases contents_zero.hex] $folder] code output
+    list $code [string match "*does not cover every case*" $output]
+} -result {1 1}
+
+test stimulus-full-pattern "the qualification pattern covers every case" -body {
+    set folder [file join [temporaryDirectory] stimulus]
+    lassign [run_script $script --full $pattern $folder] code output
+    list $code [string trim [lindex [split [read_text [file join $folder coverage.txt]] "\n"] 1]]
+} -result {0 {every case is covered}}
 
 test stimulus-bad-pattern "a short pattern fails with its line" -body {
     lassign [stimulus_run [write_temp short.hex "0\n1\n2\n"]] code output folder
