@@ -168,6 +168,18 @@ Findings
        and the pattern's columns of 13 code 0 and 13 code 3 cells cover
        both ends.
      - the cell schematics, and the read bench at every corner
+   * - DR20
+     - The bench stimulus stopped on any contents that lacked one of the 48
+       code transitions, such as a ROM of code 0 alone, so a user's contents
+       could not be simulated, and the read measurement stopped with no
+       error count when the outputs never changed.
+     - moderate
+     - The stimulus reads any valid contents and lists the cases that they
+       cannot give in ``build/bench/coverage.txt``. Only the qualification
+       pattern must give them all. The read measurement counts the errors
+       of any contents and says when no access time can be taken.
+     - tests ``stimulus-any-contents``, ``stimulus-full-zero`` and
+       ``read-still-outputs`` with ``tests/cases/contents_zero.hex``
 
 Not taken
 ---------
