@@ -31,22 +31,22 @@ C {lab_pin.sym} -240 -320 0 0 {name=l16 lab=sae}
 C {lab_pin.sym} -160 -320 0 1 {name=l17 lab=saeb}
 T {inv_2: two gates on sae, drives latch tail and resets} -100 -330 0 0 0.2 0.2 {}
 T {TAIL BIAS} -300 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -120 0 0 {name=M1 l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -120 0 0 {name=M1 l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -150 0 1 {name=l18 lab=vdd}
 C {lab_pin.sym} -180 -90 0 1 {name=l19 lab=bg}
 C {lab_pin.sym} -220 -120 0 0 {name=l20 lab=bg}
 C {lab_pin.sym} -180 -120 0 1 {name=l21 lab=vdd}
-T {W/L=2/0.25: quarter of the tail, near weak inversion} -110 -130 0 0 0.2 0.2 {}
+T {W/L=1/0.25: an eighth of the tail, so the reference branch costs 1.3 uA} -110 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -30 0 1 {name=l22 lab=bg}
 C {lab_pin.sym} -180 30 0 1 {name=l23 lab=br}
 C {lab_pin.sym} -220 0 0 0 {name=l24 lab=pdb}
 C {lab_pin.sym} -180 0 0 1 {name=l25 lab=vss}
-T {W=1u: switch, small drop at 2.6 uA} -110 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -180 120 0 0 {name=R1 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=11 m=1}
+T {W=1u: switch, small drop at 1.3 uA} -110 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -180 120 0 0 {name=R1 w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=11 m=1}
 C {lab_pin.sym} -180 90 0 1 {name=l26 lab=br}
 C {lab_pin.sym} -180 150 0 1 {name=l27 lab=vss}
-T {rppd 0.5u x 12 x 40u, 250 kOhm: 2.6 uA at tt from vdd less one Vsg} -90 110 0 0 0.2 0.2 {}
+T {rppd 0.5u x 12 x 80u, 500 kOhm: 1.3 uA at tt from vdd less one Vsg} -90 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 240 0 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 210 0 1 {name=l28 lab=vdd}
 C {lab_pin.sym} -180 270 0 1 {name=l29 lab=bg}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 520 -590 0 1 {name=l32 lab=vdd}
 C {lab_pin.sym} 520 -530 0 1 {name=l33 lab=tail}
 C {lab_pin.sym} 480 -560 0 0 {name=l34 lab=bg}
 C {lab_pin.sym} 520 -560 0 1 {name=l35 lab=vdd}
-T {W/L=8/0.25: 4x M1, 10 uA at tt, 0.1 V headroom at ss_cold, small gate recovers fast from the switch} 590 -570 0 0 0.2 0.2 {}
+T {W/L=8/0.25: 8x M1, 10.7 uA at tt, 0.1 V headroom at ss_cold} 590 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -440 0 0 {name=M5 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -470 0 1 {name=l36 lab=tail}
 C {lab_pin.sym} 520 -410 0 1 {name=l37 lab=cs}
@@ -93,42 +93,42 @@ C {lab_pin.sym} 1320 -530 0 1 {name=l53 lab=la}
 C {lab_pin.sym} 1280 -560 0 0 {name=l54 lab=saeb}
 C {lab_pin.sym} 1320 -560 0 1 {name=l55 lab=vdd}
 T {W=8u: latch tail, fast start of evaluation} 1390 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -440 0 0 {name=M9 l=0.2u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -440 0 0 {name=M9 l=0.2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -470 0 1 {name=l56 lab=la}
 C {lab_pin.sym} 1320 -410 0 1 {name=l57 lab=ps}
 C {lab_pin.sym} 1280 -440 0 0 {name=l58 lab=om}
 C {lab_pin.sym} 1320 -440 0 1 {name=l59 lab=vdd}
-T {W/L=8/0.2: 1.6 um2, L above minimum for matching} 1390 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -320 0 0 {name=M10 l=0.2u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W/L=16/0.2: 3.2 um2 for the latch offset at ff_hot, where it runs at full overdrive} 1390 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -320 0 0 {name=M10 l=0.2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -350 0 1 {name=l60 lab=la}
 C {lab_pin.sym} 1320 -290 0 1 {name=l61 lab=pr}
 C {lab_pin.sym} 1280 -320 0 0 {name=l62 lab=op}
 C {lab_pin.sym} 1320 -320 0 1 {name=l63 lab=vdd}
-T {W/L=8/0.2: matches M9} 1390 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -200 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W/L=16/0.2: matches M9} 1390 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -200 0 0 {name=M11 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -230 0 1 {name=l64 lab=ps}
 C {lab_pin.sym} 1320 -170 0 1 {name=l65 lab=outs}
 C {lab_pin.sym} 1280 -200 0 0 {name=l66 lab=outr}
 C {lab_pin.sym} 1320 -200 0 1 {name=l67 lab=vdd}
-T {W=2u: largest offset term of the latch, wider costs speed} 1390 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -80 0 0 {name=M12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W=4u: halves its offset share of 2u, wider lifts the losing output and slows the decision} 1390 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -80 0 0 {name=M12 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -110 0 1 {name=l68 lab=pr}
 C {lab_pin.sym} 1320 -50 0 1 {name=l69 lab=outr}
 C {lab_pin.sym} 1280 -80 0 0 {name=l70 lab=outs}
 C {lab_pin.sym} 1320 -80 0 1 {name=l71 lab=vdd}
-T {W=2u: matches M11} 1390 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 40 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W=4u: matches M11} 1390 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 40 0 0 {name=M13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 10 0 1 {name=l72 lab=outs}
 C {lab_pin.sym} 1320 70 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 1280 40 0 0 {name=l74 lab=outr}
 C {lab_pin.sym} 1320 40 0 1 {name=l75 lab=vss}
-T {W=1u: offset at ff_hot against load on the outputs} 1390 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 160 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W=2u: at 1u it was the largest offset term of the latch} 1390 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 160 0 0 {name=M14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 130 0 1 {name=l76 lab=outr}
 C {lab_pin.sym} 1320 190 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 1280 160 0 0 {name=l78 lab=outs}
 C {lab_pin.sym} 1320 160 0 1 {name=l79 lab=vss}
-T {W=1u: matches M13} 1390 150 0 0 0.2 0.2 {}
+T {W=2u: matches M13} 1390 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 280 0 0 {name=M15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 250 0 1 {name=l80 lab=ps}
 C {lab_pin.sym} 1320 310 0 1 {name=l81 lab=vss}
@@ -178,3 +178,12 @@ C {lab_pin.sym} 2140 -160 0 0 {name=l107 lab=sb}
 C {lab_pin.sym} 2140 -120 0 0 {name=l108 lab=rb}
 C {lab_pin.sym} 2260 -140 0 1 {name=l109 lab=rsv}
 T {nand2_1: rsv into the done gate} 2300 -150 0 0 0.2 0.2 {}
+T {PREAMP OUTPUT LOAD} 400 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 520 0 0 {name=C1 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 490 0 1 {name=l118 lab=om}
+C {lab_pin.sym} 520 550 0 1 {name=l119 lab=vss}
+T {20 fF: holds om against the kick of the latch tail, which halved the preamp gain seen by the latch} 610 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 640 0 0 {name=C2 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 610 0 1 {name=l120 lab=op}
+C {lab_pin.sym} 520 670 0 1 {name=l121 lab=vss}
+T {20 fF: matches C1} 610 630 0 0 0.2 0.2 {}

@@ -28,17 +28,19 @@ proc measure {text} {
 
 proc figures_of {output} {
     set result {}
-    foreach name {offset_mv offset_cm0_mv offset_cm1_mv offset_cm2_mv gain_cm0 gain_cm1 gain_cm2 decision_ns} {
+    foreach name {offset_mv offset_cm0_mv offset_cm1_mv offset_cm2_mv gain_cm0 gain_cm1 gain_cm2 gain_min
+            decision_cm0_ns decision_cm1_ns decision_cm2_ns decision_ns cin_ff cin_common_ff cin_dummy_ff
+            current_ua pd_na} {
         lappend result [printed $output $name]
     }
     return $result
 }
 
 # KNOWN ANSWER
-test offset-known "offsets in mV with their sign, gains and the slowest decision" -body {
+test offset-known "offsets in mV with their sign, gains, decisions, loads and currents" -body {
     lassign [run_script $script [file join $::cases offset_known.txt]] code output
     list $code [figures_of $output]
-} -result {0 {-3 -3 1.2 2 5 6 7 0.33}}
+} -result {0 {-3 -3 1.2 2 5 6 7 5 0.4 0.42 0.34 0.42 23 16 18 24.5 55}}
 
 test offset-run-folder "without an argument the file is read from SIGNOFF_DIR" -setup {
     set folder [makeDirectory offset_run]
@@ -64,14 +66,29 @@ test offset-worst-positive "a positive offset can be the worst" -body {
 } -result {0 5}
 
 test offset-decision-first "the slowest decision wins when it comes first" -body {
-    lassign [measure [edited {rsv_up_cm0 0.61e-9}]] code output
-    list $code [printed $output decision_ns]
-} -result {0 0.42}
+    lassign [measure [edited {done_up_cm0 5.31e-9}]] code output
+    list $code [printed $output decision_cm0_ns] [printed $output decision_ns]
+} -result {0 0.48 0.48}
 
 test offset-decision-down "a slow decision in a down run counts" -body {
-    lassign [measure [edited {rsv_down_cm1 0.60e-9}]] code output
-    list $code [printed $output decision_ns]
-} -result {0 0.41}
+    lassign [measure [edited {done_down_cm2 5.30e-9}]] code output
+    list $code [printed $output decision_cm2_ns] [printed $output decision_ns]
+} -result {0 0.47 0.47}
+
+test offset-gain-last "the lowest gain wins when it comes last" -body {
+    lassign [measure [edited {spread_up_cm2 0.08 spread_down_cm2 -0.08}]] code output
+    list $code [printed $output gain_cm2] [printed $output gain_min]
+} -result {0 4 4}
+
+test offset-load-first "the larger input load wins when it is inp" -body {
+    lassign [measure [edited {cin_inp 2.6e-14}]] code output
+    list $code [printed $output cin_ff]
+} -result {0 26}
+
+test offset-current-first "the largest supply current wins when it comes first" -body {
+    lassign [measure [edited {current_up_cm0 3.1e-5}]] code output
+    list $code [printed $output current_ua]
+} -result {0 31}
 
 # RUNS THAT CANNOT BE TRUSTED
 test offset-pinned "a trip point at the end of the search range fails" -body {
@@ -80,13 +97,13 @@ test offset-pinned "a trip point at the end of the search range fails" -body {
 } -result {1 1}
 
 test offset-unresolved "a latch that never resolves fails" -body {
-    lassign [measure [without {rsv_down_cm1}]] code output
-    list $code [string match "*rsv never crossed half the supply in the down run at cm1*" $output]
+    lassign [measure [without {done_down_cm1}]] code output
+    list $code [string match "*done never crossed half the supply in the down run at cm1*" $output]
 } -result {1 1}
 
-test offset-swapped-edges "rsv before sae fails" -body {
-    lassign [measure [edited {sae_up_cm2 0.6e-9}]] code output
-    list $code [string match "*rsv crossed before sae*" $output]
+test offset-swapped-edges "done before sae fails" -body {
+    lassign [measure [edited {sae_up_cm2 5.2e-9}]] code output
+    list $code [string match "*done crossed before sae*" $output]
 } -result {1 1}
 
 test offset-wrong-way "t low with the input above the trip point fails" -body {
@@ -95,6 +112,21 @@ test offset-wrong-way "t low with the input above the trip point fails" -body {
 } -result {1 1}
 
 # BAD INPUT
+test offset-gain-sign "swapped preamp outputs fail" -body {
+    lassign [measure [edited {spread_up_cm1 -0.125 spread_down_cm1 0.115}]] code output
+    list $code [string match "*moves against its input at cm1*" $output]
+} -result {1 1}
+
+test offset-load-sign "an input load that is not a capacitance fails" -body {
+    lassign [measure [edited {cin_common -1.6e-14}]] code output
+    list $code [string match "*cin_common is not a capacitance*" $output]
+} -result {1 1}
+
+test offset-missing-level "a missing common mode fails" -body {
+    lassign [measure [without {cm2}]] code output
+    list $code [string match "*missing value cm2*" $output]
+} -result {1 1}
+
 test offset-missing "a missing spread fails" -body {
     lassign [measure [without {spread_up_cm1}]] code output
     list $code [string match "*missing value spread_up_cm1*" $output]
