@@ -10,7 +10,7 @@ CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 PATTERN ?= tests/cases/pattern.hex
 CORNER ?= tt
 
-.PHONY: all cells array seq test check bench-cpu read-tt crossings clean
+.PHONY: all cells array seq test check bench-cpu read-tt crossings mismatch-groups clean
 
 all: cells array seq
 
@@ -55,6 +55,23 @@ test:
 
 read-tt: all
 	signoff sim signoff/fogquad.toml read --corner $(CORNER)
+
+# MISMATCH BY DEVICE GROUP
+# A levels run with 30 samples at each corner, then the same samples again
+# with mismatch on one group at a time (cells, references, loads, replica).
+# The run's own verdict is in its log; the groups need only its sample folders.
+# Outside CI: about 8 CPU minutes for the run and 32 for the groups a corner.
+GROUP_CORNERS ?= tt ss_cold
+
+mismatch-groups: all
+	@mkdir -p build/mismatch
+	@for corner in $(GROUP_CORNERS); do \
+	    signoff sim signoff/fogquad.toml levels --corner $$corner --samples 30 -j 2 \
+	        --out build/mismatch/$$corner > build/mismatch/$$corner.log; \
+	    echo "sigma of each gap in mV by group, $$corner:"; \
+	    tclsh scripts/mismatch_groups.tcl build/mismatch/$$corner/spec/levels \
+	        build/mismatch/$$corner/groups || exit 1; \
+	done
 
 # Every configuration in signoff/, then the list of what is still open
 check: all test

@@ -15,9 +15,9 @@ option reltol=1e-3 method=trap
 *                         tt      ss_cold ff_hot  sf_hot  fs_cold
 compose row_vdd values    1.20    1.08    1.32    1.08    1.32
 compose row_kelvin values 300     253     358     358     253
-compose row_cm0 values    0.137   0.105   0.168   0.151   0.134
-compose row_cm1 values    0.197   0.151   0.237   0.212   0.191
-compose row_cm2 values    0.254   0.196   0.302   0.266   0.251
+compose row_cm0 values    0.154   0.138   0.151   0.159   0.154
+compose row_cm1 values    0.220   0.200   0.212   0.227   0.218
+compose row_cm2 values    0.297   0.275   0.279   0.294   0.297
 
 * SEARCH AND TIMING
 set outfile = offset.txt

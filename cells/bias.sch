@@ -4,6 +4,13 @@ K {}
 V {}
 S {}
 E {}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
+C {iopin.sym} -400 -360 0 0 {name=p3 lab=ibias}
+C {ipin.sym} -400 -340 0 0 {name=p4 lab=pd}
+C {ipin.sym} -400 -320 0 0 {name=p5 lab=kick}
+C {opin.sym} -400 -300 0 0 {name=p6 lab=vclamp}
+C {opin.sym} -400 -280 0 0 {name=p7 lab=vpb}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 0 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -40 0 0 0 {name=l1 lab=pd}
 C {lab_pin.sym} 40 0 0 1 {name=l2 lab=pdb}
@@ -26,276 +33,275 @@ C {lab_pin.sym} 1580 0 0 0 {name=l10 lab=pdb}
 C {lab_pin.sym} 1620 30 0 1 {name=l11 lab=nd}
 C {lab_pin.sym} 1620 0 0 1 {name=l12 lab=vss}
 T {W=4u: opens the ibias path in power-down, 20 mV drop} 1630 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M2 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l13 lab=nd}
 C {lab_pin.sym} 1980 0 0 0 {name=l14 lab=nd}
 C {lab_pin.sym} 2020 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 2020 0 0 1 {name=l16 lab=vss}
-T {W=2u L=1u: moderate inversion, pin near 0.55 V, small gate area so nd settles in a few ns at wake-up} 2030 40 0 0 0.15 0.15 {}
+T {W=4u L=2u, two fingers of M4 so the widths match; nd carries 22 um2 of gate, so ibias lifts it in about 10 ns at wake-up} 2030 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l17 lab=nd}
 C {lab_pin.sym} -20 200 0 0 {name=l18 lab=pd_i}
 C {lab_pin.sym} 20 230 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l20 lab=vss}
 T {W=0.5u: mirror off in power-down} 30 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M4 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M4 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 170 0 1 {name=l21 lab=pg}
 C {lab_pin.sym} 380 200 0 0 {name=l22 lab=nd}
 C {lab_pin.sym} 420 230 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 420 200 0 1 {name=l24 lab=vss}
-T {W=2u L=1u: as M2, 10 uA into M5} 430 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=M5 l=1.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W=2u L=2u: half of M2, 5 uA into M5; a 1u by 1u copy moved V_L by 16 mV sigma, and 32 um2 on nd held the kick back for 100 ns} 430 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=M5 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 170 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 780 200 0 0 {name=l26 lab=pg}
 C {lab_pin.sym} 820 230 0 1 {name=l27 lab=pg}
 C {lab_pin.sym} 820 200 0 1 {name=l28 lab=vdd}
-T {W=6u L=1.5u: 10 uA near moderate inversion, small gate area so pg settles quickly at wake-up} 830 240 0 0 0.15 0.15 {}
+T {W=8u L=2u: 5 uA near moderate inversion, 16 um2 for the V_L mirror} 830 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 1180 200 0 0 {name=l30 lab=pdb}
 C {lab_pin.sym} 1220 230 0 1 {name=l31 lab=pg}
 C {lab_pin.sym} 1220 200 0 1 {name=l32 lab=vdd}
 T {W=0.5u: mirror off in power-down} 1230 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=M7 l=1.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 170 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 1580 200 0 0 {name=l34 lab=pg}
-C {lab_pin.sym} 1620 230 0 1 {name=l35 lab=vclamp}
-C {lab_pin.sym} 1620 200 0 1 {name=l36 lab=vdd}
-T {W=6u: as M5, 10 uA into the clamp stack, three times that while kick is high} 1630 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=M8 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 170 0 1 {name=l37 lab=vclamp}
-C {lab_pin.sym} 1980 200 0 0 {name=l38 lab=vclamp}
-C {lab_pin.sym} 2020 230 0 1 {name=l39 lab=vl}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=M47 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 170 0 1 {name=l33 lab=pg}
+C {lab_pin.sym} 1580 200 0 0 {name=l34 lab=nd}
+C {lab_pin.sym} 1620 230 0 1 {name=l35 lab=kb}
+C {lab_pin.sym} 1620 200 0 1 {name=l36 lab=vss}
+T {W=8u L=1u: near 40 uA while kick is high, so pg falls from vdd and vclamp charges its decap in a few ns} 1630 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=M48 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 170 0 1 {name=l37 lab=kb}
+C {lab_pin.sym} 1980 200 0 0 {name=l38 lab=kick_i}
+C {lab_pin.sym} 2020 230 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 2020 200 0 1 {name=l40 lab=vss}
-T {W=4u: low density keeps vclamp 0.2 V under vdd at ss_cold, column clamps match it} 2030 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=l41 lab=vclamp}
-C {lab_pin.sym} -20 400 0 0 {name=l42 lab=pd_i}
-C {lab_pin.sym} 20 430 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 20 400 0 1 {name=l44 lab=vss}
-T {W=1u: vclamp to vss in power-down} 30 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 400 400 0 0 {name=R1 w=1e-6 l=19.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 370 0 1 {name=l45 lab=vl}
-C {lab_pin.sym} 400 430 0 1 {name=l46 lab=vt}
-T {5 kOhm: V_L 50 mV above the servo target, so the replica clamp stays fully on at ff_hot} 430 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=R2 w=1e-6 l=127.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 370 0 1 {name=l47 lab=vt}
-C {lab_pin.sym} 800 430 0 1 {name=l48 lab=vss}
-T {33 kOhm: servo target 0.33 V at 10 uA} 830 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 370 0 1 {name=l49 lab=vdd}
-C {lab_pin.sym} 1180 400 0 0 {name=l50 lab=pd_i}
-C {lab_pin.sym} 1220 430 0 1 {name=l51 lab=r1}
-C {lab_pin.sym} 1220 400 0 1 {name=l52 lab=vdd}
-T {W=1u: a quarter of the column switch} 1230 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=M11 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 370 0 1 {name=l53 lab=r1}
-C {lab_pin.sym} 1580 400 0 0 {name=l54 lab=vpb}
-C {lab_pin.sym} 1620 430 0 1 {name=l55 lab=ra}
-C {lab_pin.sym} 1620 400 0 1 {name=l56 lab=vdd}
-T {W=2u L=2u: a quarter of the column load} 1630 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=M12 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 370 0 1 {name=l57 lab=ra}
+T {W=2u: kick switch of M47} 2030 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M7 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 1 {name=l41 lab=vdd}
+C {lab_pin.sym} -20 400 0 0 {name=l42 lab=pg}
+C {lab_pin.sym} 20 430 0 1 {name=l43 lab=vclamp}
+C {lab_pin.sym} 20 400 0 1 {name=l44 lab=vdd}
+T {as M5, 5 uA into the clamp stack} 30 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 370 0 1 {name=l45 lab=vclamp}
+C {lab_pin.sym} 380 400 0 0 {name=l46 lab=vclamp}
+C {lab_pin.sym} 420 430 0 1 {name=l47 lab=vl}
+C {lab_pin.sym} 420 400 0 1 {name=l48 lab=vss}
+T {W=1u: 5 uA/um, the density of the column clamps and the precharge follower} 430 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 370 0 1 {name=l49 lab=vclamp}
+C {lab_pin.sym} 780 400 0 0 {name=l50 lab=pd_i}
+C {lab_pin.sym} 820 430 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 820 400 0 1 {name=l52 lab=vss}
+T {W=1u: vclamp to vss in power-down} 830 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=R1 w=1e-6 l=206.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 370 0 1 {name=l53 lab=vl}
+C {lab_pin.sym} 1200 430 0 1 {name=l54 lab=vt}
+T {53 kOhm: V_L near 0.38 V at 5 uA, 0.39 V at fs_cold} 1230 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1600 400 0 0 {name=R2 w=1e-6 l=74.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 370 0 1 {name=l55 lab=vt}
+C {lab_pin.sym} 1600 430 0 1 {name=l56 lab=vss}
+T {19 kOhm: servo target near 0.1 V, a third of code3's level at a third of its current} 1630 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=M33 l=5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 370 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 1980 400 0 0 {name=l58 lab=vclamp}
-C {lab_pin.sym} 2020 430 0 1 {name=l59 lab=vr}
+C {lab_pin.sym} 2020 430 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 2020 400 0 1 {name=l60 lab=vss}
-T {W=4.5u: a quarter of the column clamp} 2030 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M13 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l61 lab=vm2}
-C {lab_pin.sym} -20 600 0 0 {name=l62 lab=vdd}
-C {lab_pin.sym} 20 630 0 1 {name=l63 lab=n1}
-C {lab_pin.sym} 20 600 0 1 {name=l64 lab=vss}
-T {four cell3 in series: cell3 level at a quarter current} 30 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=M14 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 570 0 1 {name=l65 lab=n1}
-C {lab_pin.sym} 380 600 0 0 {name=l66 lab=vdd}
-C {lab_pin.sym} 420 630 0 1 {name=l67 lab=n2}
-C {lab_pin.sym} 420 600 0 1 {name=l68 lab=vss}
-T {as M13} 430 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=M15 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 570 0 1 {name=l69 lab=n2}
-C {lab_pin.sym} 780 600 0 0 {name=l70 lab=vdd}
-C {lab_pin.sym} 820 630 0 1 {name=l71 lab=n3}
+T {W=10u L=5u: about 0.5 pF steadies vclamp while the clamps switch} 2030 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M10 l=0.13u w=1.33u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l61 lab=vdd}
+C {lab_pin.sym} -20 600 0 0 {name=l62 lab=pd_i}
+C {lab_pin.sym} 20 630 0 1 {name=l63 lab=r1}
+C {lab_pin.sym} 20 600 0 1 {name=l64 lab=vdd}
+T {W=1.33u: a third of the column switch} 30 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=M11 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 570 0 1 {name=l65 lab=r1}
+C {lab_pin.sym} 380 600 0 0 {name=l66 lab=vpb}
+C {lab_pin.sym} 420 630 0 1 {name=l67 lab=ra}
+C {lab_pin.sym} 420 600 0 1 {name=l68 lab=vdd}
+T {W=8u L=2u: two fingers of the column load, so a third of its current} 430 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=M12 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 570 0 1 {name=l69 lab=ra}
+C {lab_pin.sym} 780 600 0 0 {name=l70 lab=vclamp}
+C {lab_pin.sym} 820 630 0 1 {name=l71 lab=vr}
 C {lab_pin.sym} 820 600 0 1 {name=l72 lab=vss}
-T {as M13} 830 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=M16 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 1 {name=l73 lab=n3}
+T {W=3u: a third of the column clamp} 830 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=M39 l=0.13u w=2.67u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 1 {name=l73 lab=vr}
 C {lab_pin.sym} 1180 600 0 0 {name=l74 lab=vdd}
-C {lab_pin.sym} 1220 630 0 1 {name=l75 lab=vss}
+C {lab_pin.sym} 1220 630 0 1 {name=l75 lab=vm1}
 C {lab_pin.sym} 1220 600 0 1 {name=l76 lab=vss}
-T {as M13} 1230 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=M17 l=1.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 570 0 1 {name=l77 lab=vdd}
-C {lab_pin.sym} 1580 600 0 0 {name=l78 lab=pg}
-C {lab_pin.sym} 1620 630 0 1 {name=l79 lab=tail}
+T {W=2.67u: a third of a mux NMOS, so the replica carries the mux drop} 1230 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=M40 l=0.13u w=0.33u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 570 0 1 {name=l77 lab=vm1}
+C {lab_pin.sym} 1580 600 0 0 {name=l78 lab=vss}
+C {lab_pin.sym} 1620 630 0 1 {name=l79 lab=vr}
 C {lab_pin.sym} 1620 600 0 1 {name=l80 lab=vdd}
-T {W=6u: as M5, a 10 uA tail sets the loop bandwidth} 1630 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=M18 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 570 0 1 {name=l81 lab=tail}
-C {lab_pin.sym} 1980 600 0 0 {name=l82 lab=vr}
-C {lab_pin.sym} 2020 630 0 1 {name=l83 lab=o1}
-C {lab_pin.sym} 2020 600 0 1 {name=l84 lab=tail}
-T {W=8u L=2u: pair near weak inversion, its Vsg keeps M19 saturated with vpb at 0.6 V at ff_hot} 2030 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M19 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 1 {name=l85 lab=tail}
-C {lab_pin.sym} -20 800 0 0 {name=l86 lab=vt}
-C {lab_pin.sym} 20 830 0 1 {name=l87 lab=od}
-C {lab_pin.sym} 20 800 0 1 {name=l88 lab=tail}
-T {as M18} 30 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=M20 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 770 0 1 {name=l89 lab=o1}
-C {lab_pin.sym} 380 800 0 0 {name=l90 lab=o1}
+T {W=0.33u: a third of a mux PMOS} 1630 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=M41 l=0.13u w=2.67u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 570 0 1 {name=l81 lab=vm1}
+C {lab_pin.sym} 1980 600 0 0 {name=l82 lab=vdd}
+C {lab_pin.sym} 2020 630 0 1 {name=l83 lab=vm2}
+C {lab_pin.sym} 2020 600 0 1 {name=l84 lab=vss}
+T {second mux level} 2030 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M42 l=0.13u w=0.33u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 1 {name=l85 lab=vm2}
+C {lab_pin.sym} -20 800 0 0 {name=l86 lab=vss}
+C {lab_pin.sym} 20 830 0 1 {name=l87 lab=vm1}
+C {lab_pin.sym} 20 800 0 1 {name=l88 lab=vdd}
+T {as M40} 30 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=M13 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 770 0 1 {name=l89 lab=vm2}
+C {lab_pin.sym} 380 800 0 0 {name=l90 lab=vdd}
 C {lab_pin.sym} 420 830 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 420 800 0 1 {name=l92 lab=vss}
-T {W=4u L=4u: mirror load in moderate inversion, long for a small offset as vpb swings over the corners} 430 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=M21 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 770 0 1 {name=l93 lab=od}
-C {lab_pin.sym} 780 800 0 0 {name=l94 lab=o1}
-C {lab_pin.sym} 820 830 0 1 {name=l95 lab=vss}
-C {lab_pin.sym} 820 800 0 1 {name=l96 lab=vss}
-T {as M20} 830 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=M22 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 770 0 1 {name=l97 lab=vdd}
-C {lab_pin.sym} 1180 800 0 0 {name=l98 lab=pdb}
-C {lab_pin.sym} 1220 830 0 1 {name=l99 lab=vpb}
-C {lab_pin.sym} 1220 800 0 1 {name=l100 lab=vdd}
-T {W=2u: vpb to vdd in power-down} 1230 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 800 0 0 {name=M23 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W=1u L=2u: a cell3 in its own operating point, gate on vdd, source on vss, at a third of the column current} 430 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=M17 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 770 0 1 {name=l93 lab=vdd}
+C {lab_pin.sym} 780 800 0 0 {name=l94 lab=pg}
+C {lab_pin.sym} 820 830 0 1 {name=l95 lab=fa}
+C {lab_pin.sym} 820 800 0 1 {name=l96 lab=vdd}
+T {W=4u: half of M5, 2.5 uA into the follower} 830 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=M18 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 770 0 1 {name=l97 lab=fa}
+C {lab_pin.sym} 1180 800 0 0 {name=l98 lab=vr}
+C {lab_pin.sym} 1220 830 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 1220 800 0 1 {name=l100 lab=fa}
+T {W=8u L=2u: follower in its own well, lifts vr by one Vsg into the NMOS pair's range} 1230 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 800 0 0 {name=M19 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 770 0 1 {name=l101 lab=vdd}
-C {lab_pin.sym} 1580 800 0 0 {name=l102 lab=kickb}
-C {lab_pin.sym} 1620 830 0 1 {name=l103 lab=k1}
+C {lab_pin.sym} 1580 800 0 0 {name=l102 lab=pg}
+C {lab_pin.sym} 1620 830 0 1 {name=l103 lab=fb}
 C {lab_pin.sym} 1620 800 0 1 {name=l104 lab=vdd}
-T {W=16u: kick supply switch} 1630 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 800 0 0 {name=M24 l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 770 0 1 {name=l105 lab=k1}
-C {lab_pin.sym} 1980 800 0 0 {name=l106 lab=py}
-C {lab_pin.sym} 2020 830 0 1 {name=l107 lab=py}
-C {lab_pin.sym} 2020 800 0 1 {name=l108 lab=vdd}
-T {W=40u L=0.5u: low Vsg leaves the kick clamp headroom} 2030 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M25 l=0.13u w=72u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 970 0 1 {name=l109 lab=py}
-C {lab_pin.sym} -20 1000 0 0 {name=l110 lab=vclamp}
-C {lab_pin.sym} 20 1030 0 1 {name=l111 lab=ny}
+T {as M17} 1630 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 800 0 0 {name=M20 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 770 0 1 {name=l105 lab=fb}
+C {lab_pin.sym} 1980 800 0 0 {name=l106 lab=vt}
+C {lab_pin.sym} 2020 830 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} 2020 800 0 1 {name=l108 lab=fb}
+T {as M18, for the target} 2030 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M21 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 1 {name=l109 lab=o1}
+C {lab_pin.sym} -20 1000 0 0 {name=l110 lab=fa}
+C {lab_pin.sym} 20 1030 0 1 {name=l111 lab=tn}
 C {lab_pin.sym} 20 1000 0 1 {name=l112 lab=vss}
-T {W=72u: four column clamps} 30 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=M26 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 970 0 1 {name=l113 lab=ny}
-C {lab_pin.sym} 380 1000 0 0 {name=l114 lab=kick_i}
-C {lab_pin.sym} 420 1030 0 1 {name=l115 lab=vss}
+T {W=8u L=4u: pair in weak inversion, so tn sits low and M34 stays saturated with vpb near 0.45 V at ss_cold} 30 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=M34 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 970 0 1 {name=l113 lab=vpb}
+C {lab_pin.sym} 380 1000 0 0 {name=l114 lab=fb}
+C {lab_pin.sym} 420 1030 0 1 {name=l115 lab=tn}
 C {lab_pin.sym} 420 1000 0 1 {name=l116 lab=vss}
-T {four cell3: four times the column current} 430 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=M27 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 970 0 1 {name=l117 lab=ny}
-C {lab_pin.sym} 780 1000 0 0 {name=l118 lab=kick_i}
-C {lab_pin.sym} 820 1030 0 1 {name=l119 lab=vss}
+T {as M21} 430 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=M35 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 970 0 1 {name=l117 lab=tn}
+C {lab_pin.sym} 780 1000 0 0 {name=l118 lab=nd}
+C {lab_pin.sym} 820 1030 0 1 {name=l119 lab=t2}
 C {lab_pin.sym} 820 1000 0 1 {name=l120 lab=vss}
-T {as M26} 830 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=M28 l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 970 0 1 {name=l121 lab=k1}
-C {lab_pin.sym} 1180 1000 0 0 {name=l122 lab=py}
-C {lab_pin.sym} 1220 1030 0 1 {name=l123 lab=w}
-C {lab_pin.sym} 1220 1000 0 1 {name=l124 lab=vdd}
-T {as M24} 1230 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=M29 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 970 0 1 {name=l125 lab=w}
-C {lab_pin.sym} 1580 1000 0 0 {name=l126 lab=w}
-C {lab_pin.sym} 1620 1030 0 1 {name=l127 lab=vss}
-C {lab_pin.sym} 1620 1000 0 1 {name=l128 lab=vss}
-T {W=8u: kick mirror} 1630 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1000 0 0 {name=M30 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 970 0 1 {name=l129 lab=vpb}
-C {lab_pin.sym} 1980 1000 0 0 {name=l130 lab=w}
-C {lab_pin.sym} 2020 1030 0 1 {name=l131 lab=vss}
-C {lab_pin.sym} 2020 1000 0 1 {name=l132 lab=vss}
-T {as M29, sinks the kick current from vpb} 2030 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M31 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 1 {name=l133 lab=w}
-C {lab_pin.sym} -20 1200 0 0 {name=l134 lab=kickb}
-C {lab_pin.sym} 20 1230 0 1 {name=l135 lab=vss}
-C {lab_pin.sym} 20 1200 0 1 {name=l136 lab=vss}
-T {W=0.5u: keeps the kick sink off between kicks} 30 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=M32 l=2u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 1170 0 1 {name=l137 lab=k1}
-C {lab_pin.sym} 380 1200 0 0 {name=l138 lab=vpb}
-C {lab_pin.sym} 420 1230 0 1 {name=l139 lab=vpb}
+T {W=2u L=1u: a 10 uA tail sets the loop bandwidth} 830 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=M50 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 970 0 1 {name=l121 lab=t2}
+C {lab_pin.sym} 1180 1000 0 0 {name=l122 lab=kickb}
+C {lab_pin.sym} 1220 1030 0 1 {name=l123 lab=vss}
+C {lab_pin.sym} 1220 1000 0 1 {name=l124 lab=vss}
+T {W=2u: the servo rests while kick is high, since the starved replica would pull vpb to the bottom before vclamp is up} 1230 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1000 0 0 {name=M36 l=3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 970 0 1 {name=l125 lab=vdd}
+C {lab_pin.sym} 1580 1000 0 0 {name=l126 lab=o1}
+C {lab_pin.sym} 1620 1030 0 1 {name=l127 lab=o1}
+C {lab_pin.sym} 1620 1000 0 1 {name=l128 lab=vdd}
+T {W=4u L=3u: the column load's density at 5 uA, so o1 sits near vpb and the pair has little systematic offset} 1630 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1000 0 0 {name=M37 l=3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 970 0 1 {name=l129 lab=vdd}
+C {lab_pin.sym} 1980 1000 0 0 {name=l130 lab=o1}
+C {lab_pin.sym} 2020 1030 0 1 {name=l131 lab=vpb}
+C {lab_pin.sym} 2020 1000 0 1 {name=l132 lab=vdd}
+T {as M36, drives vpb} 2030 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=M22 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l133 lab=vdd}
+C {lab_pin.sym} -20 1200 0 0 {name=l134 lab=pdb}
+C {lab_pin.sym} 20 1230 0 1 {name=l135 lab=vpb}
+C {lab_pin.sym} 20 1200 0 1 {name=l136 lab=vdd}
+T {W=2u: vpb to vdd in power-down} 30 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=M23 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1170 0 1 {name=l137 lab=vdd}
+C {lab_pin.sym} 380 1200 0 0 {name=l138 lab=kickb}
+C {lab_pin.sym} 420 1230 0 1 {name=l139 lab=k1}
 C {lab_pin.sym} 420 1200 0 1 {name=l140 lab=vdd}
-T {W=32u L=2u: four column loads as a diode} 430 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=M38 l=10u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 1170 0 1 {name=l141 lab=vdd}
-C {lab_pin.sym} 780 1200 0 0 {name=l142 lab=vpb}
-C {lab_pin.sym} 820 1230 0 1 {name=l143 lab=vdd}
+T {W=16u: kick supply switch} 430 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=M24 l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1170 0 1 {name=l141 lab=k1}
+C {lab_pin.sym} 780 1200 0 0 {name=l142 lab=py}
+C {lab_pin.sym} 820 1230 0 1 {name=l143 lab=py}
 C {lab_pin.sym} 820 1200 0 1 {name=l144 lab=vdd}
-T {W=20u L=10u: about 1.7 pF to vdd keeps vpb still while the loads switch} 830 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=M39 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 1 {name=l145 lab=vr}
-C {lab_pin.sym} 1180 1200 0 0 {name=l146 lab=vdd}
-C {lab_pin.sym} 1220 1230 0 1 {name=l147 lab=vm1}
+T {W=40u L=0.5u: low Vsg leaves the kick clamp headroom} 830 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=M25 l=0.13u w=36u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1170 0 1 {name=l145 lab=py}
+C {lab_pin.sym} 1180 1200 0 0 {name=l146 lab=vclamp}
+C {lab_pin.sym} 1220 1230 0 1 {name=l147 lab=ny}
 C {lab_pin.sym} 1220 1200 0 1 {name=l148 lab=vss}
-T {W=2u: a quarter of a mux NMOS, so the replica carries the mux resistance} 1230 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1200 0 0 {name=M40 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 1170 0 1 {name=l149 lab=vr}
-C {lab_pin.sym} 1580 1200 0 0 {name=l150 lab=vss}
-C {lab_pin.sym} 1620 1230 0 1 {name=l151 lab=vm1}
-C {lab_pin.sym} 1620 1200 0 1 {name=l152 lab=vdd}
-T {W=0.25u: a quarter of a mux PMOS} 1630 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1200 0 0 {name=M41 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1170 0 1 {name=l153 lab=vm1}
-C {lab_pin.sym} 1980 1200 0 0 {name=l154 lab=vdd}
-C {lab_pin.sym} 2020 1230 0 1 {name=l155 lab=vm2}
+T {W=36u: four column clamps} 1230 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=M26 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1170 0 1 {name=l149 lab=ny}
+C {lab_pin.sym} 1580 1200 0 0 {name=l150 lab=kick_i}
+C {lab_pin.sym} 1620 1230 0 1 {name=l151 lab=vss}
+C {lab_pin.sym} 1620 1200 0 1 {name=l152 lab=vss}
+T {four cell3: four times the column current near the top level} 1630 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1200 0 0 {name=M27 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1170 0 1 {name=l153 lab=ny}
+C {lab_pin.sym} 1980 1200 0 0 {name=l154 lab=kick_i}
+C {lab_pin.sym} 2020 1230 0 1 {name=l155 lab=vss}
 C {lab_pin.sym} 2020 1200 0 1 {name=l156 lab=vss}
-T {second mux level} 2030 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=M42 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1370 0 1 {name=l157 lab=vm1}
-C {lab_pin.sym} -20 1400 0 0 {name=l158 lab=vss}
-C {lab_pin.sym} 20 1430 0 1 {name=l159 lab=vm2}
-C {lab_pin.sym} 20 1400 0 1 {name=l160 lab=vdd}
-T {as M40} 30 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1400 0 0 {name=M45 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1370 0 1 {name=l161 lab=od}
-C {lab_pin.sym} 380 1400 0 0 {name=l162 lab=pdb}
-C {lab_pin.sym} 420 1430 0 1 {name=l163 lab=vpb}
+T {as M26} 2030 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=M43 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 1 {name=l157 lab=ny}
+C {lab_pin.sym} -20 1400 0 0 {name=l158 lab=kick_i}
+C {lab_pin.sym} 20 1430 0 1 {name=l159 lab=vss}
+C {lab_pin.sym} 20 1400 0 1 {name=l160 lab=vss}
+T {as M26} 30 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1400 0 0 {name=M44 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1370 0 1 {name=l161 lab=ny}
+C {lab_pin.sym} 380 1400 0 0 {name=l162 lab=kick_i}
+C {lab_pin.sym} 420 1430 0 1 {name=l163 lab=vss}
 C {lab_pin.sym} 420 1400 0 1 {name=l164 lab=vss}
-T {W=2u NMOS: passes vpb down to 0.2 V at ss_cold, parts the OTA from vpb in power-down, where vpb at vdd would drive the pair backwards} 430 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1400 0 0 {name=M46 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1370 0 1 {name=l165 lab=o1}
-C {lab_pin.sym} 780 1400 0 0 {name=l166 lab=pd_i}
-C {lab_pin.sym} 820 1430 0 1 {name=l167 lab=vss}
-C {lab_pin.sym} 820 1400 0 1 {name=l168 lab=vss}
-T {W=0.5u: OTA mirror off in power-down} 830 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1400 0 0 {name=M47 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1370 0 1 {name=l169 lab=pg}
-C {lab_pin.sym} 1180 1400 0 0 {name=l170 lab=nd}
-C {lab_pin.sym} 1220 1430 0 1 {name=l171 lab=kb}
+T {as M26} 430 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1400 0 0 {name=M28 l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1370 0 1 {name=l165 lab=k1}
+C {lab_pin.sym} 780 1400 0 0 {name=l166 lab=py}
+C {lab_pin.sym} 820 1430 0 1 {name=l167 lab=w}
+C {lab_pin.sym} 820 1400 0 1 {name=l168 lab=vdd}
+T {as M24} 830 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1400 0 0 {name=M29 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1370 0 1 {name=l169 lab=w}
+C {lab_pin.sym} 1180 1400 0 0 {name=l170 lab=w}
+C {lab_pin.sym} 1220 1430 0 1 {name=l171 lab=vss}
 C {lab_pin.sym} 1220 1400 0 1 {name=l172 lab=vss}
-T {W=8u: four times M4 while kick is high, so pg falls from vdd and vclamp charges its decap in a few ns} 1230 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1400 0 0 {name=M48 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1370 0 1 {name=l173 lab=kb}
-C {lab_pin.sym} 1580 1400 0 0 {name=l174 lab=kick_i}
+T {W=8u: kick mirror} 1230 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1400 0 0 {name=M30 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1370 0 1 {name=l173 lab=vpb}
+C {lab_pin.sym} 1580 1400 0 0 {name=l174 lab=w}
 C {lab_pin.sym} 1620 1430 0 1 {name=l175 lab=vss}
 C {lab_pin.sym} 1620 1400 0 1 {name=l176 lab=vss}
-T {W=2u: kick switch of M47} 1630 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1400 0 0 {name=M43 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1370 0 1 {name=l177 lab=ny}
-C {lab_pin.sym} 1980 1400 0 0 {name=l178 lab=kick_i}
+T {as M29, sinks the kick current from vpb} 1630 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1400 0 0 {name=M31 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1370 0 1 {name=l177 lab=w}
+C {lab_pin.sym} 1980 1400 0 0 {name=l178 lab=kickb}
 C {lab_pin.sym} 2020 1430 0 1 {name=l179 lab=vss}
 C {lab_pin.sym} 2020 1400 0 1 {name=l180 lab=vss}
-T {as M26} 2030 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=M44 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 1 {name=l181 lab=ny}
-C {lab_pin.sym} -20 1600 0 0 {name=l182 lab=kick_i}
-C {lab_pin.sym} 20 1630 0 1 {name=l183 lab=vss}
-C {lab_pin.sym} 20 1600 0 1 {name=l184 lab=vss}
-T {as M26} 30 1640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1600 0 0 {name=M33 l=5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1570 0 1 {name=l185 lab=vss}
-C {lab_pin.sym} 380 1600 0 0 {name=l186 lab=vclamp}
-C {lab_pin.sym} 420 1630 0 1 {name=l187 lab=vss}
+T {W=0.5u: keeps the kick sink off between kicks} 2030 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=M32 l=2u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 1 {name=l181 lab=kd}
+C {lab_pin.sym} -20 1600 0 0 {name=l182 lab=kd}
+C {lab_pin.sym} 20 1630 0 1 {name=l183 lab=k1}
+C {lab_pin.sym} 20 1600 0 1 {name=l184 lab=vdd}
+T {W=96u L=2u: four column loads as a diode} 30 1640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1600 0 0 {name=M38 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1570 0 1 {name=l185 lab=kd}
+C {lab_pin.sym} 380 1600 0 0 {name=l186 lab=kick_i}
+C {lab_pin.sym} 420 1630 0 1 {name=l187 lab=vpb}
 C {lab_pin.sym} 420 1600 0 1 {name=l188 lab=vss}
-T {W=10u L=5u: about 0.5 pF steadies vclamp and vt while the clamps switch} 430 1640 0 0 0.15 0.15 {}
-C {iopin.sym} -400 -400 0 0 {name=p189 lab=vdd}
-C {iopin.sym} -400 -380 0 0 {name=p190 lab=vss}
-C {iopin.sym} -400 -360 0 0 {name=p191 lab=ibias}
-C {ipin.sym} -400 -340 0 0 {name=p192 lab=pd}
-C {ipin.sym} -400 -320 0 0 {name=p193 lab=kick}
-C {opin.sym} -400 -300 0 0 {name=p194 lab=vclamp}
-C {opin.sym} -400 -280 0 0 {name=p195 lab=vpb}
+T {W=8u: joins the kick diode to vpb only while kick is high, so neither the leakage of M23 nor the 1.5 pF of M32 reaches vpb between kicks} 430 1640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1600 0 0 {name=M49 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1570 0 1 {name=l189 lab=vpb}
+C {lab_pin.sym} 780 1600 0 0 {name=l190 lab=kickb}
+C {lab_pin.sym} 820 1630 0 1 {name=l191 lab=kd}
+C {lab_pin.sym} 820 1600 0 1 {name=l192 lab=vdd}
+T {W=8u: with M38 a transmission gate, for vpb near vdd in the kick} 830 1640 0 0 0.15 0.15 {}

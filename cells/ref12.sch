@@ -4,18 +4,18 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=2u w=1.405u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=2u w=1.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=p1 lab=bl}
 C {lab_pin.sym} -20 0 0 0 {name=p2 lab=wl}
 C {lab_pin.sym} 20 30 0 1 {name=p3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=p4 lab=vss}
-T {W=1.405u L=2u: between code 01 and 10, centred at the sense instant} 40 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2 l=2u w=1.12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W=1.46u L=2u: between code 01 and 10, placed as ref01} 40 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2 l=2u w=1.09u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=p5 lab=bl}
 C {lab_pin.sym} 180 0 0 0 {name=p6 lab=vss}
 C {lab_pin.sym} 220 30 0 1 {name=p7 lab=vss}
 C {lab_pin.sym} 220 0 0 1 {name=p8 lab=vss}
-T {W=1.12u off: drain width on rbl made up to 2.525u to match a column of code 00 cells} 240 -20 0 0 0.2 0.2 {}
+T {W=1.09u off: drain width made up to 2.55u} 240 -20 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -100 0 0 {name=p9 lab=bl}
 C {ipin.sym} -200 -80 0 0 {name=p10 lab=wl}
 C {iopin.sym} -200 -60 0 0 {name=p11 lab=vss}

@@ -14,6 +14,7 @@ C {ipin.sym} -1200 -280 0 0 {name=p7 lab=ra3}
 C {ipin.sym} -1200 -260 0 0 {name=p8 lab=ca2}
 C {ipin.sym} -1200 -240 0 0 {name=p9 lab=ca3}
 C {opin.sym} -1200 -220 0 0 {name=p10 lab=wl0_0,wl0_1,wl0_2,wl0_3,wlr0,wl1_0,wl1_1,wl1_2,wl1_3,wlr1,wl2_0,wl2_1,wl2_2,wl2_3,wlr2,wl3_0,wl3_1,wl3_2,wl3_3,wlr3,wl4_0,wl4_1,wl4_2,wl4_3,wlr4,wl5_0,wl5_1,wl5_2,wl5_3,wlr5,wl6_0,wl6_1,wl6_2,wl6_3,wlr6,wl7_0,wl7_1,wl7_2,wl7_3,wlr7,wl8_0,wl8_1,wl8_2,wl8_3,wlr8,wl9_0,wl9_1,wl9_2,wl9_3,wlr9,wl10_0,wl10_1,wl10_2,wl10_3,wlr10,wl11_0,wl11_1,wl11_2,wl11_3,wlr11,wl12_0,wl12_1,wl12_2,wl12_3,wlr12,wl13_0,wl13_1,wl13_2,wl13_3,wlr13,wl14_0,wl14_1,wl14_2,wl14_3,wlr14,wl15_0,wl15_1,wl15_2,wl15_3,wlr15}
+C {opin.sym} -1200 -200 0 0 {name=p11 lab=wld}
 T {INPUT BUFFERS} -1200 -200 0 0 0.4 0.4 {}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} -1100 -100 0 0 {name=XIN[5:0] VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -1140 -100 0 0 {name=l11 lab=ra0,ra1,ra2,ra3,ca2,ca3}
@@ -233,3 +234,27 @@ C {lab_pin.sym} 1120 480 0 1 {name=l144 lab=vss}
 C {lab_pin.sym} 1080 450 0 0 {name=l145 lab=gsrb}
 C {lab_pin.sym} 1120 450 0 1 {name=l146 lab=vss}
 T {W=0.5u: as MNDG} 1240 440 0 0 0.2 0.2 {}
+T {DUMMY WORDLINE} 1100 560 0 0 0.4 0.4 {}
+T {Rises with gsr in every read through a scaled copy of the local driver and the heaviest local wordline, so the read channel starts its loads once a real wordline is up} 1100 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 650 0 0 {name=MPWD l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 620 0 1 {name=l147 lab=gsr}
+C {lab_pin.sym} 1120 680 0 1 {name=l148 lab=wld}
+C {lab_pin.sym} 1080 650 0 0 {name=l149 lab=vss}
+C {lab_pin.sym} 1120 650 0 1 {name=l150 lab=vdd}
+T {W=3u: a quarter of MPD, driving a quarter of its load} 1240 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 750 0 0 {name=MNWD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 720 0 1 {name=l151 lab=wld}
+C {lab_pin.sym} 1120 780 0 1 {name=l152 lab=vss}
+C {lab_pin.sym} 1080 750 0 0 {name=l153 lab=gsrb}
+C {lab_pin.sym} 1120 750 0 1 {name=l154 lab=vss}
+T {W=0.3u: about a quarter of MND} 1240 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 850 0 0 {name=MLWD l=2u w=3.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 820 0 1 {name=l155 lab=vss}
+C {lab_pin.sym} 1120 880 0 1 {name=l156 lab=vss}
+C {lab_pin.sym} 1080 850 0 0 {name=l157 lab=wld}
+C {lab_pin.sym} 1120 850 0 1 {name=l158 lab=vss}
+T {One 3.8u cell0 gate: a quarter of the heaviest group, so the RC stays that of a local wordline at a quarter of the charge} 1240 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 950 0 0 {name=CWD model=cparasitic C=0.54f spiceprefix=X}
+C {lab_pin.sym} 1100 920 0 1 {name=l159 lab=wld}
+C {lab_pin.sym} 1100 980 0 1 {name=l160 lab=vss}
+T {A quarter of the 18 um local wordline} 1240 940 0 0 0.2 0.2 {}

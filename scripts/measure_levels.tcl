@@ -2,8 +2,11 @@ source [file join [file dirname [file normalize [info script]]] lib figures.tcl]
 
 namespace eval measure_levels {
     variable codes {0 1 2 3}
+    variable passes {a b}
+    variable nodes {bd rb0 rb1 rb2}
     variable references {rb0 rb1 rb2}
     variable reference_names {ref01 ref12 ref23}
+    variable parts {cell bitline clamp precharge}
 }
 
 proc measure_levels::value {values name} {
@@ -11,92 +14,165 @@ proc measure_levels::value {values name} {
     return [dict get $values $name]
 }
 
-# Signed distances in mV, positive when the comparators see the right side:
-# code k lies above the reference below it and under the reference above it
-proc measure_levels::gaps {values} {
+# gap_2_12_mv: code 2 against the reference between codes 1 and 2
+proc measure_levels::gap_name {code reference {pass {}}} {
+    set name gap_${code}_$reference[expr {$reference + 1}]
+    if {$pass ne {}} {
+        append name _$pass
+    }
+    return ${name}_mv
+}
+
+# Signed distances in mV of one pass, positive when the comparators see the
+# right side: code k lies above the reference below it and under the one above
+proc measure_levels::gaps {values pass} {
     set gaps [dict create]
     foreach code {0 1 2 3} {
-        set level [value $values bd_code$code]
+        set level [value $values bd_code${code}_$pass]
         if {$code >= 1} {
-            set below [value $values rb[expr {$code - 1}]_code$code]
-            dict set gaps [gap_name $code [expr {$code - 1}]] [expr {($level - $below) * 1e3}]
+            set below [value $values rb[expr {$code - 1}]_code${code}_$pass]
+            dict set gaps [gap_name $code [expr {$code - 1}] $pass] [expr {($level - $below) * 1e3}]
         }
         if {$code <= 2} {
-            set above [value $values rb${code}_code$code]
-            dict set gaps [gap_name $code $code] [expr {($above - $level) * 1e3}]
+            set above [value $values rb${code}_code${code}_$pass]
+            dict set gaps [gap_name $code $code $pass] [expr {($above - $level) * 1e3}]
         }
     }
     return $gaps
 }
 
-# gap_2_12_mv: code 2 against the reference between codes 1 and 2
-proc measure_levels::gap_name {code reference} {
-    return gap_${code}_$reference[expr {$reference + 1}]_mv
-}
-
-# Time constant of a node from the -3 dB corner of its impedance
-proc measure_levels::tau_ns {corner_hz} {
-    if {$corner_hz <= 0} {
-        error "a node impedance corner of $corner_hz Hz is not a frequency"
+# Every value whose name matches the pattern; none is an error
+proc measure_levels::matching {values pattern what} {
+    set found {}
+    dict for {name number} $values {
+        if {[string match $pattern $name]} {
+            lappend found $number
+        }
     }
-    return [expr {1e9 / (2 * acos(-1) * $corner_hz)}]
+    if {[llength $found] == 0} {
+        error "no $what ($pattern) in the values"
+    }
+    return $found
 }
 
 proc measure_levels::measure {path} {
     variable codes
+    variable passes
+    variable nodes
     variable references
     variable reference_names
+    variable parts
     set values [figures::read_values $path]
 
-    # NODES AT THE SENSE INSTANT
-    set nodes {}
-    foreach code $codes {
-        foreach node [list bd {*}$references] {
-            set volts [value $values ${node}_code$code]
-            figures::emit ${node}_code${code}_v $volts
-            lappend nodes $volts
+    # NODES AT THE SENSE INSTANTS
+    set levels {}
+    foreach pass $passes {
+        foreach code $codes {
+            foreach node $nodes {
+                set volts [value $values ${node}_code${code}_$pass]
+                figures::emit ${node}_code${code}_${pass}_v $volts
+                lappend levels $volts
+            }
         }
     }
 
     # SEPARATION
-    set gaps [gaps $values]
-    dict for {name millivolts} $gaps {
-        figures::emit $name $millivolts
-    }
-    figures::emit separation_mv [figures::worst_min [dict values $gaps]]
-
-    # RANGE
-    set highest {}
-    dict for {name volts} $values {
-        if {[string match max_* $name]} {
-            lappend highest $volts
+    # Each gap's worse pass, then the worst gap
+    set worst {}
+    foreach pass $passes {
+        dict for {name millivolts} [gaps $values $pass] {
+            figures::emit $name $millivolts
         }
     }
-    if {[llength $highest] == 0} {
-        error "no bitline maxima (max_*) in $path"
+    set gaps_a [gaps $values a]
+    set gaps_b [gaps $values b]
+    foreach code $codes {
+        foreach reference [list [expr {$code - 1}] $code] {
+            if {$reference < 0 || $reference > 2} {
+                continue
+            }
+            set pair [figures::worst_min [list \
+                [dict get $gaps_a [gap_name $code $reference a]] \
+                [dict get $gaps_b [gap_name $code $reference b]]]]
+            figures::emit [gap_name $code $reference] $pair
+            lappend worst $pair
+        }
     }
-    figures::emit bl_max_v [figures::worst_max $highest]
-    figures::emit level_min_v [figures::worst_min $nodes]
+    figures::emit separation_mv [figures::worst_min $worst]
+
+    # REFERENCE SPREAD OVER THE EIGHT READS
+    foreach reference $references name $reference_names {
+        set readings {}
+        foreach pass $passes {
+            foreach code $codes {
+                lappend readings [value $values ${reference}_code${code}_$pass]
+            }
+        }
+        set spread [expr {([figures::worst_max $readings] - [figures::worst_min $readings]) * 1e3}]
+        figures::emit spread_${name}_mv $spread
+    }
+
+    # RANGE
+    figures::emit bl_max_v [figures::worst_max [matching $values max_* "bitline maxima"]]
+    figures::emit level_min_v [figures::worst_min $levels]
+
+    # PRECHARGE
+    # Every node just before each clock edge, against the V_L of the bias
+    set vl [value $values vl]
+    set starts [matching $values start_* "precharge end levels"]
+    set errors [lmap volts $starts {expr {($volts - $vl) * 1e3}}]
+    figures::emit start_min_v [figures::worst_min $starts]
+    figures::emit start_max_v [figures::worst_max $starts]
+    figures::emit precharge_error_mv [figures::worst_abs $errors]
 
     # BIAS
-    figures::emit vl_v [value $values vl]
+    figures::emit vl_v $vl
     figures::emit target_v [value $values vt]
     figures::emit replica_v [value $values replica]
+    figures::emit servo_error_mv [expr {([value $values replica] - [value $values vt]) * 1e3}]
     figures::emit vclamp_v [value $values vclamp]
     figures::emit vpb_v [value $values vpb]
     figures::emit ibias_pin_v [value $values ibias_pin]
-    figures::emit i_bias_ua [expr {[value $values i_bias] * 1e6}]
-    figures::emit i_load_ua [expr {[value $values i_loads] * 1e6 / 4}]
 
-    # NODE IMPEDANCE
-    foreach tag [list {*}[lmap code $codes {string cat code $code}] {*}$references] \
-            name [list {*}[lmap code $codes {string cat code $code}] {*}$reference_names] {
+    # CURRENTS AND POWER
+    set vdd [value $values vdd]
+    if {$vdd <= 0} {
+        error "vdd of $vdd V is not a supply"
+    }
+    figures::emit i_load_ua [expr {[value $values i_loads] * 1e6 / 4}]
+    figures::emit i_precharge_ua [expr {[value $values i_precharge] * 1e6}]
+    figures::emit i_bias_ua [expr {[value $values i_bias] * 1e6}]
+    figures::emit column_power_uw [expr {[value $values i_column] * $vdd * 1e6}]
+    figures::emit bias_power_uw [expr {[value $values i_bias] * $vdd * 1e6}]
+
+    # NODE ADMITTANCE
+    # code 3 on bd and the three references, from one small-signal point
+    foreach node $nodes tag {code3 rb0 rb1 rb2} name [list code3 {*}$reference_names] {
         set ohms [value $values r_$tag]
+        set farads [value $values cnode_$tag]
         if {$ohms <= 0} {
             error "r_$tag is not a resistance: $ohms"
         }
+        if {$farads <= 0} {
+            error "cnode_$tag is not a capacitance: $farads"
+        }
         figures::emit rinc_${name}_kohm [expr {$ohms / 1e3}]
-        figures::emit tau_${name}_ns [tau_ns [value $values f3_$tag]]
+        figures::emit tau_${name}_ns [expr {$ohms * $farads * 1e9}]
+
+        # CAPACITANCE BY CONTRIBUTOR
+        # The rest is the total less the listed parts
+        set total [expr {$farads * 1e15}]
+        set listed 0.0
+        foreach part $parts {
+            set femtofarads [value $values c_${node}_$part]
+            if {$femtofarads < 0} {
+                error "c_${node}_$part is negative: $femtofarads"
+            }
+            figures::emit c_${node}_${part}_ff $femtofarads
+            set listed [expr {$listed + $femtofarads}]
+        }
+        figures::emit c_${node}_rest_ff [expr {$total - $listed}]
+        figures::emit c_${node}_total_ff $total
     }
 }
 

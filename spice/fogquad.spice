@@ -22,7 +22,7 @@ xrowdec vddwl vss wlen ra0 ra1 ra2 ra3 ca2 ca3
 + wl12_0 wl12_1 wl12_2 wl12_3 wlr12
 + wl13_0 wl13_1 wl13_2 wl13_3 wlr13
 + wl14_0 wl14_1 wl14_2 wl14_3 wlr14
-+ wl15_0 wl15_1 wl15_2 wl15_3 wlr15
++ wl15_0 wl15_1 wl15_2 wl15_3 wlr15 wld
 + rowdec
 
 xarray vss
@@ -52,7 +52,7 @@ xcolmux vddlog vss pre pd ca0 ca1 ca2 ca3
 
 * BIAS AND READ CHANNEL
 xbias vddbias vss ibias pd kick vclamp vpb bias
-xreadchan vddld vddcmp vss bd rb0 rb1 rb2 vpb vclamp pre sae pd rdyi d0 d1 rdy done readchan
+xreadchan vddld vddcmp vss bd rb0 rb1 rb2 vpb vclamp pre wld sae pd rdyi d0 d1 rdy done readchan
 .ends fogquad_core
 
 * One supply for the macro. fogquad_core keeps the domains apart so that

@@ -1,19 +1,20 @@
 * Read channel: column loads, precharge, equalizer, comparators and decoder
 
-.subckt readchan vddld vddcmp vss bd rb0 rb1 rb2 vpb vclamp pre sae pd
+.subckt readchan vddld vddcmp vss bd rb0 rb1 rb2 vpb vclamp pre wld sae pd
 + rdyi d0 d1 rdy done
 
 * CONTROL BUFFERS
-* pre fans out to nine blocks and sae and pd to three each
+* pre fans out to nine blocks and sae and pd to three each; wld drives
+* the four load gates straight from the dummy wordline
 xbufpre pre_i pre vddld vss sg13g2_buf_4
 xbufsae sae_i sae vddcmp vss sg13g2_buf_2
 xbufpd pd_i pd vddcmp vss sg13g2_buf_2
 
 * COLUMN LOADS
-xloadbd vddld vss bd vpb vclamp pre_i colload
-xload0 vddld vss rb0 vpb vclamp pre_i colload
-xload1 vddld vss rb1 vpb vclamp pre_i colload
-xload2 vddld vss rb2 vpb vclamp pre_i colload
+xloadbd vddld vss bd vpb vclamp pre_i wld colload
+xload0 vddld vss rb0 vpb vclamp pre_i wld colload
+xload1 vddld vss rb1 vpb vclamp pre_i wld colload
+xload2 vddld vss rb2 vpb vclamp pre_i wld colload
 
 * PRECHARGE
 xfollow vddld vss bd vclamp pre_i prefollow
