@@ -13,6 +13,7 @@ fogquad read bench: the whole macro reads the pattern at 100 MHz into 20 fF
 .save v(xdut.done) v(xdut.pre) v(xdut.sae) v(xdut.wlen)
 .save v(xdut.bd) v(xdut.rb0) v(xdut.rb1) v(xdut.rb2)
 .save v(xdut.xreadchan.t0) v(xdut.xreadchan.t1) v(xdut.xreadchan.t2)
+.save v(xdut.xreadchan.xloadbd.ld) v(xdut.xreadchan.xload0.ld) v(xdut.xreadchan.xload1.ld) v(xdut.xreadchan.xload2.ld)
 .save v(xdut.bl0) v(xdut.bl1) v(xdut.bl2) v(xdut.bl3) v(xdut.bl4) v(xdut.bl5) v(xdut.bl6) v(xdut.bl7) v(xdut.bl8) v(xdut.bl9) v(xdut.bl10) v(xdut.bl11) v(xdut.bl12) v(xdut.bl13) v(xdut.bl14) v(xdut.bl15) v(xdut.rbl0) v(xdut.rbl1) v(xdut.rbl2)
 
 .control

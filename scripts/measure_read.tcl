@@ -79,6 +79,12 @@ proc measure_read::measure {wave_path values_path expect_path} {
     foreach name {rb0 rb1 rb2} {
         set sensed($name) {}
     }
+    set loads {bd 0 1 2}
+    foreach load $loads {
+        set drain($load) [column $wave xdut.xreadchan.xload$load.ld]
+        set drains($load) {}
+    }
+    set cross(wordline80) [waves::crossings $times [column $wave $wordline] [expr {0.8 * $vdd}]]
 
     set errors 0
     set access(main) {}
@@ -155,6 +161,13 @@ proc measure_read::measure {wave_path values_path expect_path} {
                 error "read $index: the wordline of word $address never rises"
             }
             lappend wordline_delays [expr {$rise - $edge}]
+            set high [first [waves::within $cross(wordline80) $edge $end 1]]
+            if {$high eq ""} {
+                error "read $index: the wordline of word $address never reaches 80 %"
+            }
+            foreach load $loads {
+                lappend drains($load) [waves::sample $times $drain($load) $high]
+            }
         }
 
         # NODES AT THE SENSE INSTANT
@@ -224,6 +237,11 @@ proc measure_read::measure {wave_path values_path expect_path} {
     foreach name {rb0 rb1 rb2} {
         figures::emit sense_${name}_min_v [figures::worst_min $sensed($name)]
         figures::emit sense_${name}_max_v [figures::worst_max $sensed($name)]
+    }
+    if {[llength $drains(bd)] > 0} {
+        foreach load $loads name {bd rb0 rb1 rb2} {
+            figures::emit drain_${name}_max_v [figures::worst_max $drains($load)]
+        }
     }
     foreach name {bd rb0 rb1 rb2} {
         figures::emit start_${name}_min_v [figures::worst_min $starts($name)]

@@ -21,7 +21,11 @@ proc read_case {overrides} {
         xdut.xreadchan.t1 {0 {15.2 1.2 25.6 0}} \
         xdut.xreadchan.t2 {0 {15.2 1.2 25.6 0}} \
         xdut.wl0_0 {0 {10.7 1.2 15.4 0 20.7 1.2 25.8 0}} \
-        xdut.wlr0  {0 {10.6 1.2 15.4 0 20.6 1.2 25.8 0}}]
+        xdut.wlr0  {0 {10.6 1.2 15.4 0 20.6 1.2 25.8 0}} \
+        xdut.xreadchan.xloadbd.ld {1.1 {10.5 0.4 15.5 1.1 20.5 0.3}} \
+        xdut.xreadchan.xload0.ld {1.1 {10.5 0.5 15.5 1.1 20.5 0.45}} \
+        xdut.xreadchan.xload1.ld {1.1 {}} \
+        xdut.xreadchan.xload2.ld {1.1 {10.5 0.2 15.5 1.1 20.5 0.25}}]
     return [step_table [dict merge $signals $overrides] 30]
 }
 
@@ -113,6 +117,22 @@ test read-still-wrong "outputs stuck at 0 count the errors of code 3 and 1" -bod
     lassign [measure [read_case {d0 {0 {}} d1 {0 {}}}] $values_text $expect_text] code output
     list $code [printed $output errors]
 } -result {0 3}
+
+test read-load-drains "each load drain at the wordline's 80 % point, highest of either read" -body {
+    lassign [measure [read_case {}] $values_text $expect_text] code output
+    set first [list [printed $output drain_bd_max_v] [printed $output drain_rb0_max_v] \
+        [printed $output drain_rb1_max_v] [printed $output drain_rb2_max_v]]
+    lassign [measure [read_case {xdut.xreadchan.xloadbd.ld {1.1 {10.5 0.3 15.5 1.1 20.5 0.4}}}] $values_text $expect_text] code output
+    list {*}$first [printed $output drain_bd_max_v]
+} -result {0.4 0.5 1.1 0.25 0.4}
+
+test read-no-drain "a waveform without a load drain fails" -body {
+    set case [read_case {}]
+    set header [lindex [split $case "\n"] 0]
+    set case [string map [list "xdut.xreadchan.xload1.ld" "xdut.xreadchan.xload1.xx"] $case]
+    lassign [measure $case $values_text $expect_text] code output
+    list $code [string match "*xload1.ld*" $output]
+} -result {1 1}
 
 test read-no-sae "a missing sense enable fails" -body {
     lassign [measure [read_case {xdut.sae {0 {}}}] $values_text $expect_text] code output
