@@ -10,9 +10,9 @@ CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 PATTERN ?= tests/cases/pattern.hex
 CORNER ?= tt
 
-.PHONY: all cells array seq test check bench-cpu read-tt crossings mismatch-groups clean
+.PHONY: all cells array seq layout test check bench-cpu read-tt crossings mismatch-groups clean
 
-all: cells array seq
+all: cells array seq layout
 
 # SCHEMATIC NETLISTS
 cells: $(CELL_NETLISTS)
@@ -35,6 +35,19 @@ build/seq/fogquad_seq.json: rtl/fogquad_seq.sv scripts/synth_seq.tcl
 
 build/seq/fogquad_seq.spice: build/seq/fogquad_seq.json scripts/netlist_spice.tcl
 	tclsh scripts/netlist_spice.tcl $< $(KIT_CELLS) $@
+
+# LAYOUT
+# A Tcl error leaves Magic's exit status at 0, so the log and the GDS are checked too.
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: build/layout/comparator.gds
+
+build/layout/comparator.gds: layout/readchan.tcl build/cells/comparator.spice
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/readchan.tcl > build/layout/readchan.log 2>&1 < /dev/null
+	@grep -q '^readchan: comparator' build/layout/readchan.log && test -s $@ || \
+	    { grep '^readchan' build/layout/readchan.log >&2; rm -f $@; exit 1; }
 
 # ARRAY AND BENCH INPUTS
 array: build/spice/array.spice build/bench/read_stimulus.spice
