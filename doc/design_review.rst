@@ -5,9 +5,8 @@ Before any design work the plan was checked against the requirements alone,
 by working concrete cases through it by hand with no simulation. Each fault
 below comes with the case that shows it. A second reading of the plan and
 the requirements added cases R1 to R4, which we checked against the
-first-cut circuit. The review of the first whole macro added DR11 to DR23,
-of which the table holds those worked on so far. The covering bench names
-the signoff bench (``signoff sim signoff/fogquad.toml BENCH``) and the
+first-cut circuit. The review of the first whole macro added DR11 to DR23.
+The covering bench names the signoff bench (``signoff sim signoff/fogquad.toml BENCH``) and the
 figure it prints.
 
 Findings
@@ -149,6 +148,61 @@ Findings
        part of the order at 52 % (latest sense), and the levels bench senses
        at 4.8 ns.
      - read bench ``access_tail_ns`` and ``errors``; levels bench
+   * - DR11
+     - The loads switched on at the clock edge while the wordline was still
+       rising, drove each node to the clamp and each load drain towards
+       vdd, and the clamp then held the node until the cell drained that
+       charge, which took code3 over 10 ns at sf_hot.
+     - serious
+     - The loads switch on from a dummy wordline (``wld``), a quarter-size
+       copy of the local driver and the heaviest local wordline on the
+       reference group line. Each load has a switch at its source and its
+       drain, so its channel charge is kept between reads.
+     - read bench ``drain_*_max_v`` (each load drain at the wordline's
+       80 % point) and ``sense_rb*_min_v``, ``sense_rb*_max_v``; levels
+       bench from the same dummy wordline
+   * - DR12
+     - Every sense node carried about 285 fF, so code3's time constant was
+       2.8 ns at tt and 4.3 ns at sf_hot against a 3.6 ns window.
+     - serious
+     - The clamp is halved, the MIM trims are gone and the dummies match a
+       comparator input. Still open: the nodes carry 265 to 298 fF, most of
+       it in the mux and the three preamp inputs, and code3's time constant
+       is 4.4 ns at sf_hot.
+     - levels bench ``c_NODE_PART_ff`` by contributor and ``tau_code3_ns``
+       at every corner
+   * - DR13
+     - The top pair's mismatch was about three times its allotment.
+     - serious
+     - Loads of 48 um2, a replica from a cell3 device, and reference widths
+       set from each pair's measured sigma. ``make mismatch-groups`` runs
+       one device group at a time.
+     - levels bench ``separation_mv`` over 30 samples at every corner, and
+       ``make mismatch-groups`` outside CI
+   * - DR14
+     - The replica of four long devices in series sat 8 mV under its target
+       with vpb near its range limit, and the 40 ns loop had not settled
+       in the levels bench.
+     - serious
+     - The replica is one cell3 device at a third of the column current,
+       servoed by an NMOS pair behind two PMOS level shifters. The levels
+       bench starts the loads at their periodic state. The error is 3.5 to
+       4.2 mV nominal but up to 8.4 mV in mismatch samples.
+     - levels bench ``servo_error_mv``; loop bench ``phase_margin_on_deg``,
+       ``phase_margin_off_deg`` and ``settle_ns``
+   * - DR15
+     - Unselected bitlines float while reading and were kicked to 0.574 V
+       at ff_hot, and every mux gate toggled in every precharge.
+     - serious
+     - Planned: a keeper on each bitline, switched only when the column
+       changes. Not built yet, so the row stays open.
+     - read bench ``bl_max_v`` (row bitline_limit)
+   * - DR16
+     - Active power was 622.6 uW at tt against 400 uW.
+     - serious
+     - The revised allotments, each part printed by the read bench. Still
+       open.
+     - read bench ``power_*_uw`` at tt
    * - DR17
      - The whole of CI took 291 CPU minutes, the read bench 36 to 43 a
        corner, so a 2-core machine would pass CI's 120 minutes.
@@ -159,15 +213,22 @@ Findings
        15 minutes (see the design failures).
      - ``make check`` prints the analysis CPU minutes of each bench, and
        ``.ci/run`` the CPU time of the whole run
-   * - DR21
-     - cell1 to cell3 each carried a second, off transistor to equalize the
-       drain junctions, against one NMOS a cell, and the 238 extra devices
-       slowed every whole-macro run.
+   * - DR18
+     - rb0 moved by 7 mV over the four reads of the levels bench while bd
+       went from code3 to code0.
      - moderate
-     - One NMOS a cell. A data column's junction now follows its contents,
-       and the pattern's columns of 13 code 0 and 13 code 3 cells cover
-       both ends.
-     - the cell schematics, and the read bench at every corner
+     - Confirmed as the unsettled loop and the loads' first turn-on from
+       the operating point. The bench now reads each code twice in two
+       orders from the periodic state, and ref23 still follows the code
+       read by 5 to 18 mV.
+     - levels bench ``spread_ref01_mv`` to ``spread_ref23_mv``
+   * - DR19
+     - The offset bench ran at fixed common modes with the preamp always on.
+     - moderate
+     - It runs at each corner's reference levels with the tail switched on
+       at pre falling, and prints the preamp gain, the decision time, the
+       input capacitance and the supply current.
+     - offset bench at every corner
    * - DR20
      - The bench stimulus stopped on any contents that lacked one of the 48
        code transitions, such as a ROM of code 0 alone, so a user's contents
@@ -180,6 +241,35 @@ Findings
        of any contents and says when no access time can be taken.
      - tests ``stimulus-any-contents``, ``stimulus-full-zero`` and
        ``read-still-outputs`` with ``tests/cases/contents_zero.hex``
+   * - DR21
+     - cell1 to cell3 each carried a second, off transistor to equalize the
+       drain junctions, against one NMOS a cell, and the 238 extra devices
+       slowed every whole-macro run.
+     - moderate
+     - One NMOS a cell. A data column's junction now follows its contents,
+       and the pattern's columns of 13 code 0 and 13 code 3 cells cover
+       both ends.
+     - the cell schematics, and the read bench at every corner
+   * - DR22
+     - The precharge did not restore V_L: the nodes started each read from
+       0.25 to 0.33 V at tt, while the follower's own level at wake-up was
+       0.433 V.
+     - serious
+     - A 4 um follower with a bleed and the loads' source and drain kept
+       between reads. The levels bench starts from the read's periodic
+       state. V_L is 0.35 to 0.39 V nominal, but mismatch samples reach
+       0.43 V at fs_cold.
+     - read bench ``start_NODE_min_v`` and ``start_NODE_max_v`` before
+       every rising edge; levels bench ``start_min_v``, ``start_max_v``
+       and ``precharge_error_mv``
+   * - DR23
+     - At the first read after release vpb was still 37 to 87 mV off its
+       settled value.
+     - moderate
+     - Open: the kick now reaches vpb through a transmission gate, but vpb
+       is 216 to 317 mV off at the first read, which then keeps only 4.8
+       to 8.6 mV of margin.
+     - wake bench ``vpb_wake_error_mv`` and ``wake_gap_mv`` at every corner
 
 Not taken
 ---------

@@ -35,6 +35,55 @@ Cells, loads and bias
   cmpdummy. A 38 fF MIM capacitor on each reference node matches them within
   1 %, at the cost of about 240 fF on every node.
 
+- With the loads switched on at the clock edge, each load lifted its node to
+  the clamp and its own drain towards vdd while the wordline was still
+  rising, and the clamp then held the node until the cell drained that
+  charge. The loads now switch on from a dummy wordline. A switch at the
+  load drain alone then moved vpb by 42 mV each read and raised the levels
+  by a quarter, because the load's channel charge changes between triode
+  and saturation. The source and drain switches together, whose charge
+  sharing mostly cancels, leave 5 to 8 mV.
+- The loads' source and drain float at leakage level in the operating
+  point, so the first read stepped vpb by 40 mV and the loop took over
+  50 ns to recover, and the references drifted by 8 mV over the reads of
+  the levels bench. The bench now starts those nodes at their periodic
+  value. In the circuit the first read after a long idle still sees the
+  step, and at release vpb is about 150 mV off its settled value at the
+  first read at ff_hot (wake bench with a stand-in dummy wordline), so the
+  kick does not yet do its job.
+- A PMOS-input servo amplifier cannot work at the new target near 0.1 V,
+  because its pair's drains sit above its sources. Two PMOS followers now
+  lift the replica node and the target into the range of an NMOS pair.
+  Its first mirror (2u/6u) put the pair in triode and the replica 35 mV
+  high; a mirror at the loads' current density (4u/3u) fixed it. The loop
+  gain was then only 19.5 to 21.7 dB, from the pair near triode and the
+  kick diode's leakage on vpb. Wider loads, a longer pair and a
+  transmission gate in place of the kick pull-down give 22 to 27 dB.
+- A quarter-width replica (0.75u) put code 0 5 to 12 % under its level and
+  at 0.089 V at ss_cold, from the narrow-width offset against cell0. The
+  replica is now one cell3 device at a third of the column current.
+- V_L spread with 16 mV sigma up to 0.418 V with a 1u by 1u mirror device,
+  and fell by 8 % with unequal finger widths in the input mirror. Larger
+  devices of equal finger width fixed both nominally, but mismatch samples
+  still reach 0.432 V at fs_cold, because the precharge diode M8 is small.
+- A 2.4 pF node in the bias mirror, from 8u/4u mirror devices and a 32u/4u
+  kick device, kept the bias from starting for over 100 ns, and the first
+  read after release failed. Small devices on that node fixed it.
+- A pull-down on the kick diode's node swung it by 1.3 V when the kick
+  ended and stepped vpb by -250 mV through the diode's 1.5 pF. A
+  transmission gate between the kick diode and vpb replaced it.
+- A 5 um precharge follower left the nodes up to 16 mV above V_L, at
+  0.402 V at ff_hot. A 4 um follower fixed it.
+- With the comparator's larger latch and output capacitors the top pair's
+  gaps closed by 4 to 6 mV (levels bench, nominal), because three preamp
+  inputs kick bd when their tails switch on while each reference node sees
+  one. separation then missed at tt and fs_cold. ref23 from 1.087u to
+  1.10u and ref01 from 2.05u to 2.02u put every corner at 21.8 mV or more
+  (levels bench, 30 samples).
+- The sense nodes still carry 265 to 298 fF, of which about 210 fF is the
+  mux, the preamp inputs and the dummies, so code3's time constant is
+  2.7 ns at tt and 4.4 ns at sf_hot against 2.4 ns.
+
 Comparator
 ----------
 
@@ -67,6 +116,36 @@ Comparator
   start-up the output common mode still rose 30 % at ff_hot, so the gain at
   0.13 V fell to 1.6.
 
+- At its corner's own reference levels the first comparator had an offset
+  sigma of 3.95 mV at ff_hot, because the latch tail rose from about 0.2 V
+  to vdd at sae and kicked the 42 kOhm preamp outputs through the latch
+  input pair, halving the gain that the latch saw, and its 1 um cross pair
+  was the largest latch term. 20 fF on each preamp output and a larger
+  latch give 2.87 mV.
+- The preamp gain stays at 2.9 to 6 against 6 to 8. In weak inversion the
+  gain is the load drop over n Vt, and at ff_hot with rb0 at 0.168 V the
+  common source sits at 0.47 V, which caps the drop near 0.37 V. Longer
+  load resistors pushed the pair into triode and lowered the gain.
+- A cascoded input pair does not fit: at ff_hot the cascode source would
+  need a window from 0.39 to 0.37 V. A neutralised pair (cross-coupled
+  10 um devices) cut the input capacitance from 32 to 21 fF, but doubled
+  the coupling from the outputs to the inputs when the tails switch on,
+  raised bd by 16 mV at code3 and cut one gap from 28.3 to 20.2 mV at tt.
+  It was removed.
+- The and3_1 done gate took 0.19 ns at ss_cold in its narrow stack. A
+  NAND3 of 2 um devices and an inverter take 0.12 ns. An SR latch of NOR
+  gates was slower (sae to d1 0.92 ns), and its losing output peaked at
+  0.49 V at ff_hot, near a NOR threshold. sae to done is still 0.63 ns at
+  ss_cold against 0.3 ns.
+- The three comparators draw about 90 uW at tt against 42 uW, because the
+  latch input devices and tail node are recharged from about 0.2 V every
+  cycle, about 120 fC.
+- Offset bench: ngspice's compose read the corner table's temperatures
+  "27 -20" as one difference, so ss_cold took the tt row; the table is now
+  in kelvin. The pre source's dc value was 0, so the tail was on from the
+  start; it is now vdd. The power-down current came out negative while sae
+  and pre still pulsed; they are now held.
+
 Row decoder and column mux
 --------------------------
 
@@ -93,6 +172,16 @@ Row decoder and column mux
   0.619 V at ff_hot against 0.574 V before. It is not mended yet. A keeper
   on each bitline, switched only when the column changes, is the planned
   fix, and bitline_limit stays open until then.
+
+- A dummy wordline driven by a full copy of the local driver into four
+  cell0 gates rose at 1.15 to 1.23 ns at ss_cold, before the slowest local
+  wordline at 1.25 ns, slowed the reference wordlines by 0.08 ns and cost
+  47 uW at tt (24-read scratch deck). It now has a quarter of the driver
+  and a quarter of the load, which keeps its RC at a quarter of the charge.
+  It still fires with the group line rather than after the slowest row.
+- The highest bitline at the first read edge is set by the follower's
+  wake-up level (0.437 V at tt in the scratch deck), not by a kick, so the
+  planned bitline keepers alone will not clear bitline_limit.
 
 Whole macro benches
 -------------------
