@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] lib figures.tcl]
+source [file join [file dirname [file normalize [info script]]] lib sense.tcl]
 
 namespace eval measure_levels {
     variable codes {0 1 2 3}
@@ -24,18 +25,15 @@ proc measure_levels::gap_name {code reference {pass {}}} {
 }
 
 # Signed distances in mV of one pass, positive when the comparators see the
-# right side: code k lies above the reference below it and under the one above
+# right side
 proc measure_levels::gaps {values pass} {
+    variable references
     set gaps [dict create]
     foreach code {0 1 2 3} {
         set level [value $values bd_code${code}_$pass]
-        if {$code >= 1} {
-            set below [value $values rb[expr {$code - 1}]_code${code}_$pass]
-            dict set gaps [gap_name $code [expr {$code - 1}] $pass] [expr {($level - $below) * 1e3}]
-        }
-        if {$code <= 2} {
-            set above [value $values rb${code}_code${code}_$pass]
-            dict set gaps [gap_name $code $code $pass] [expr {($above - $level) * 1e3}]
+        set levels [lmap node $references {value $values ${node}_code${code}_$pass}]
+        dict for {reference volts} [sense::gaps $code $level $levels] {
+            dict set gaps [gap_name $code $reference $pass] [expr {$volts * 1e3}]
         }
     }
     return $gaps

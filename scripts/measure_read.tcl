@@ -174,7 +174,7 @@ proc measure_read::measure {wave_path values_path expect_path} {
         set node [waves::sample $times $bd $sae]
         set at_sense [lmap reference $references {waves::sample $times $reference $sae}]
         lappend levels $node
-        lappend gaps {*}[sense::gaps $code $node $at_sense]
+        lappend gaps {*}[dict values [sense::gaps $code $node $at_sense]]
         foreach name {rb0 rb1 rb2} value $at_sense {
             lappend sensed($name) $value
         }

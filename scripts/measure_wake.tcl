@@ -68,7 +68,7 @@ proc measure_wake::measure {wave_path values_path expect_path} {
     }
     set bd [waves::sample $times [figures::column $wave xdut.bd] $sae]
     set references [lmap name {rb0 rb1 rb2} {waves::sample $times [figures::column $wave xdut.$name] $sae}]
-    set first_gap [tcl::mathfunc::min {*}[sense::gaps $code $bd $references]]
+    set first_gap [tcl::mathfunc::min {*}[dict values [sense::gaps $code $bd $references]]]
 
     # POWER-DOWN
     set microamps 1e6
