@@ -183,6 +183,46 @@ Row decoder and column mux
   wake-up level (0.437 V at tt in the scratch deck), not by a kick, so the
   planned bitline keepers alone will not clear bitline_limit.
 
+Layout
+------
+
+- In the first drawn comparator the ports t and rsv were shorted, because
+  the pin picker took the low rectangle of a nand2's output, whose stub then
+  ran over the via of an input pin. Each output now takes its highest wide
+  rectangle, with the via near its top.
+- LVS found 149 nets against 31, because the kit's via procedures in Magic
+  converted the box width a second time under ``units microns`` and refused
+  every 0.2 um via. The script paints its own vias.
+- The kit generator's bent rppd left the pSD off its last head, and Magic
+  writes no EXTBlock layer, so DRC failed and LVS saw no resistor. The
+  resistors are drawn as straight segments joined on Metal1, with an
+  EXTBlock mask hint over the poly.
+- The generator put its pads too close on 0.3 um NMOS and on two-finger
+  PMOS of l = 0.2 um (M1.b, M2.b, V1.b). A larger gate-to-contact space,
+  joined gates and gate contacts on one side fixed it.
+- The first extracted comparator did not decide even at 50 mV, because each
+  latch node carried 20 to 30 fF of wiring and one side 3 fF more coupling.
+  Wider track and spine pitches, mirrored and equal-length pair tracks and
+  local spines bring it to 1.05 ns at ss_cold, still against 0.3 ns and
+  0.71 ns on the schematic. Shared channels between rows were tried and
+  were worse at tt.
+- Magic's MIM.i wants Via4 at least 0.81 um from a MIM plate, which the
+  KLayout deck did not flag. The bottom-plate via now sits on a Metal5 tab.
+- The drawn comparator shows a systematic offset of about 2 to 2.7 mV,
+  from about 1 fF of wiring imbalance on om/op and outs/outr (offset bench
+  decks run on the extracted netlist at tt and ff_hot, outside the
+  signoff benches).
+
+Crossings
+---------
+
+- At ff_hot_rcslow V_L rises to 0.451 V and a node to 0.538 V, and at
+  ss_cold_rcfast code0 falls to 0.093 V, because V_L and the servo target
+  come from an rppd string that follows the resistor corner while the cells
+  follow the transistors. Not mended yet (doc/crossings.rst).
+- The offset bench stopped with "timestep too small" in its own or2 gate at
+  ff_hot_rcslow. Not mended yet.
+
 Whole macro benches
 -------------------
 
