@@ -9,8 +9,9 @@ SCHEMATICS := $(sort $(wildcard cells/*.sch))
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 PATTERN ?= tests/cases/pattern.hex
 CORNER ?= tt
+PYTHON_EXE ?= python3
 
-.PHONY: all cells array seq layout test check bench-cpu read-tt crossings mismatch-groups clean
+.PHONY: all cells array seq layout layout-png test check bench-cpu read-tt crossings mismatch-groups clean
 
 all: cells array seq layout
 
@@ -40,14 +41,23 @@ build/seq/fogquad_seq.spice: build/seq/fogquad_seq.json scripts/netlist_spice.tc
 # A Tcl error leaves Magic's exit status at 0, so the log and the GDS are checked too.
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-layout: build/layout/comparator.gds
+LAYOUTS := build/layout/comparator.gds build/layout/colload.gds
 
-build/layout/comparator.gds: layout/readchan.tcl build/cells/comparator.spice
+layout: $(LAYOUTS)
+
+# One Magic run draws every cell
+$(LAYOUTS) &: layout/readchan.tcl build/cells/comparator.spice build/cells/colload.spice
 	@mkdir -p build/layout
-	rm -f $@
+	rm -f $(LAYOUTS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/readchan.tcl > build/layout/readchan.log 2>&1 < /dev/null
-	@grep -q '^readchan: comparator' build/layout/readchan.log && test -s $@ || \
-	    { grep '^readchan' build/layout/readchan.log >&2; rm -f $@; exit 1; }
+	@for cell in comparator colload; do \
+	    grep -q "^readchan: $$cell " build/layout/readchan.log && test -s build/layout/$$cell.gds || \
+	    { grep '^readchan' build/layout/readchan.log >&2; rm -f $(LAYOUTS); exit 1; }; \
+	done
+
+# The picture in doc/ is committed; rerun this after a layout change
+layout-png: $(LAYOUTS)
+	$(PYTHON_EXE) scripts/layout_png.py doc/readchan_layout.png $(LAYOUTS)
 
 # ARRAY AND BENCH INPUTS
 array: build/spice/array.spice build/bench/read_stimulus.spice

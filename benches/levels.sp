@@ -414,37 +414,30 @@ echo "cnode_rb2 = $&cnode_rb2" >> levels_values.txt
 * CAPACITANCE BY CONTRIBUTOR
 * Each device's own capacitance at the node (intrinsic, overlap and junction)
 * in the code 3 operating point that the last sp left. The mux, the preamp
-* inputs and the wires are what the node's total from sp leaves over.
+* inputs, the clamp and the wires are what the node's total from sp leaves
+* over. The clamp is drawn, and the extraction renames its devices.
 let c_bd_cell = 1e15*(@n.xcol3.x0.xm1.nsg13_lv_nmos[cdd]+@n.xcol3.x0.xm1.nsg13_lv_nmos[cgdol]+@n.xcol3.x0.xm1.nsg13_lv_nmos[cjd])
 echo "c_bd_cell = $&c_bd_cell" >> levels_values.txt
 let c_bd_bitline = 1e15*(@n.xcol3.xoff.nsg13_lv_nmos[cdd]+@n.xcol3.xoff.nsg13_lv_nmos[cgdol]+@n.xcol3.xoff.nsg13_lv_nmos[cjd])
 echo "c_bd_bitline = $&c_bd_bitline" >> levels_values.txt
-let c_bd_clamp = 1e15*(@n.xread.xloadbd.xm3.nsg13_lv_nmos[css]+@n.xread.xloadbd.xm3.nsg13_lv_nmos[cgsol]+@n.xread.xloadbd.xm3.nsg13_lv_nmos[cjs])
-echo "c_bd_clamp = $&c_bd_clamp" >> levels_values.txt
 let c_bd_precharge = 1e15*(@n.xread.xfollow.xm2.nsg13_lv_nmos[css]+@n.xread.xfollow.xm2.nsg13_lv_nmos[cgsol]+@n.xread.xfollow.xm2.nsg13_lv_nmos[cjs] + @n.xread.xfollow.xm3.nsg13_lv_nmos[cdd]+@n.xread.xfollow.xm3.nsg13_lv_nmos[cgdol]+@n.xread.xfollow.xm3.nsg13_lv_nmos[cjd] + @n.xread.xequal.xm1.nsg13_lv_nmos[cdd]+@n.xread.xequal.xm1.nsg13_lv_nmos[cgdol]+@n.xread.xequal.xm1.nsg13_lv_nmos[cjd] + @n.xread.xequal.xm2.nsg13_lv_nmos[cdd]+@n.xread.xequal.xm2.nsg13_lv_nmos[cgdol]+@n.xread.xequal.xm2.nsg13_lv_nmos[cjd] + @n.xread.xequal.xm3.nsg13_lv_nmos[cdd]+@n.xread.xequal.xm3.nsg13_lv_nmos[cgdol]+@n.xread.xequal.xm3.nsg13_lv_nmos[cjd])
 echo "c_bd_precharge = $&c_bd_precharge" >> levels_values.txt
 let c_rb0_cell = 1e15*(@n.xref0.x0.xm1.nsg13_lv_nmos[cdd]+@n.xref0.x0.xm1.nsg13_lv_nmos[cgdol]+@n.xref0.x0.xm1.nsg13_lv_nmos[cjd] + @n.xref0.x0.xm2.nsg13_lv_nmos[cdd]+@n.xref0.x0.xm2.nsg13_lv_nmos[cgdol]+@n.xref0.x0.xm2.nsg13_lv_nmos[cjd])
 echo "c_rb0_cell = $&c_rb0_cell" >> levels_values.txt
 let c_rb0_bitline = 1e15*(@n.xref0.xoff.nsg13_lv_nmos[cdd]+@n.xref0.xoff.nsg13_lv_nmos[cgdol]+@n.xref0.xoff.nsg13_lv_nmos[cjd])
 echo "c_rb0_bitline = $&c_rb0_bitline" >> levels_values.txt
-let c_rb0_clamp = 1e15*(@n.xread.xload0.xm3.nsg13_lv_nmos[css]+@n.xread.xload0.xm3.nsg13_lv_nmos[cgsol]+@n.xread.xload0.xm3.nsg13_lv_nmos[cjs])
-echo "c_rb0_clamp = $&c_rb0_clamp" >> levels_values.txt
 let c_rb0_precharge = 1e15*(@n.xread.xequal.xm1.nsg13_lv_nmos[css]+@n.xread.xequal.xm1.nsg13_lv_nmos[cgsol]+@n.xread.xequal.xm1.nsg13_lv_nmos[cjs] + @n.xread.xequal.xm4.nsg13_lv_nmos[cdd]+@n.xread.xequal.xm4.nsg13_lv_nmos[cgdol]+@n.xread.xequal.xm4.nsg13_lv_nmos[cjd]+@n.xread.xequal.xm4.nsg13_lv_nmos[css]+@n.xread.xequal.xm4.nsg13_lv_nmos[cgsol]+@n.xread.xequal.xm4.nsg13_lv_nmos[cjs])
 echo "c_rb0_precharge = $&c_rb0_precharge" >> levels_values.txt
 let c_rb1_cell = 1e15*(@n.xref1.x0.xm1.nsg13_lv_nmos[cdd]+@n.xref1.x0.xm1.nsg13_lv_nmos[cgdol]+@n.xref1.x0.xm1.nsg13_lv_nmos[cjd] + @n.xref1.x0.xm2.nsg13_lv_nmos[cdd]+@n.xref1.x0.xm2.nsg13_lv_nmos[cgdol]+@n.xref1.x0.xm2.nsg13_lv_nmos[cjd])
 echo "c_rb1_cell = $&c_rb1_cell" >> levels_values.txt
 let c_rb1_bitline = 1e15*(@n.xref1.xoff.nsg13_lv_nmos[cdd]+@n.xref1.xoff.nsg13_lv_nmos[cgdol]+@n.xref1.xoff.nsg13_lv_nmos[cjd])
 echo "c_rb1_bitline = $&c_rb1_bitline" >> levels_values.txt
-let c_rb1_clamp = 1e15*(@n.xread.xload1.xm3.nsg13_lv_nmos[css]+@n.xread.xload1.xm3.nsg13_lv_nmos[cgsol]+@n.xread.xload1.xm3.nsg13_lv_nmos[cjs])
-echo "c_rb1_clamp = $&c_rb1_clamp" >> levels_values.txt
 let c_rb1_precharge = 1e15*(@n.xread.xequal.xm2.nsg13_lv_nmos[css]+@n.xread.xequal.xm2.nsg13_lv_nmos[cgsol]+@n.xread.xequal.xm2.nsg13_lv_nmos[cjs] + @n.xread.xequal.xm5.nsg13_lv_nmos[cdd]+@n.xread.xequal.xm5.nsg13_lv_nmos[cgdol]+@n.xread.xequal.xm5.nsg13_lv_nmos[cjd]+@n.xread.xequal.xm5.nsg13_lv_nmos[css]+@n.xread.xequal.xm5.nsg13_lv_nmos[cgsol]+@n.xread.xequal.xm5.nsg13_lv_nmos[cjs])
 echo "c_rb1_precharge = $&c_rb1_precharge" >> levels_values.txt
 let c_rb2_cell = 1e15*(@n.xref2.x0.xm1.nsg13_lv_nmos[cdd]+@n.xref2.x0.xm1.nsg13_lv_nmos[cgdol]+@n.xref2.x0.xm1.nsg13_lv_nmos[cjd] + @n.xref2.x0.xm2.nsg13_lv_nmos[cdd]+@n.xref2.x0.xm2.nsg13_lv_nmos[cgdol]+@n.xref2.x0.xm2.nsg13_lv_nmos[cjd])
 echo "c_rb2_cell = $&c_rb2_cell" >> levels_values.txt
 let c_rb2_bitline = 1e15*(@n.xref2.xoff.nsg13_lv_nmos[cdd]+@n.xref2.xoff.nsg13_lv_nmos[cgdol]+@n.xref2.xoff.nsg13_lv_nmos[cjd])
 echo "c_rb2_bitline = $&c_rb2_bitline" >> levels_values.txt
-let c_rb2_clamp = 1e15*(@n.xread.xload2.xm3.nsg13_lv_nmos[css]+@n.xread.xload2.xm3.nsg13_lv_nmos[cgsol]+@n.xread.xload2.xm3.nsg13_lv_nmos[cjs])
-echo "c_rb2_clamp = $&c_rb2_clamp" >> levels_values.txt
 let c_rb2_precharge = 1e15*(@n.xread.xequal.xm3.nsg13_lv_nmos[css]+@n.xread.xequal.xm3.nsg13_lv_nmos[cgsol]+@n.xread.xequal.xm3.nsg13_lv_nmos[cjs] + @n.xread.xequal.xm6.nsg13_lv_nmos[cdd]+@n.xread.xequal.xm6.nsg13_lv_nmos[cgdol]+@n.xread.xequal.xm6.nsg13_lv_nmos[cjd]+@n.xread.xequal.xm6.nsg13_lv_nmos[css]+@n.xread.xequal.xm6.nsg13_lv_nmos[cgsol]+@n.xread.xequal.xm6.nsg13_lv_nmos[cjs])
 echo "c_rb2_precharge = $&c_rb2_precharge" >> levels_values.txt
 

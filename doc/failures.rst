@@ -51,6 +51,24 @@ Cells, loads and bias
   step, and at release vpb is about 150 mV off its settled value at the
   first read at ff_hot (wake bench with a stand-in dummy wordline), so the
   kick does not yet do its job.
+- At ss_cold the first read after release still finds vpb 216 mV under
+  its settled 0.556 V (wake bench, vpb_wake_error_mv), with a smallest gap
+  of 4.8 mV. The waveform shows why. nd takes about 6 ns to rise, so
+  vclamp stays near 0.1 V until 297 ns (release at 290.3 ns). Then M47's
+  boost charges the 0.5 pF decap to only 0.75 V by the end of the kick at
+  310 ns and to 0.93 V by the first read at 330 ns. While vclamp is low
+  the replica is starved, and the servo pulls vpb to 0.32 V, from which
+  its 40 ns loop has not come back by the first read. The kick diode
+  itself holds vpb at 0.675 V, also off, because its current comes
+  through M25 from the same low vclamp.
+- A kick held until rdy, with the decap cut to 2u by 5u (scratch wake run
+  at ss_cold), made things worse. vclamp overshot to 1.05 V under M47's
+  40 uA, V_L rose to 0.425 V, the kick diode pulled vpb to 0.28 V, and
+  the settled vclamp rose by 60 mV to 0.991 V, because the small decap
+  no longer averages the clamps' gate coupling. vpb was 209 mV off at the
+  first read. The change was dropped. A working kick needs a vclamp
+  source of low impedance (or a boost that stops at the target) and a
+  kick current that does not follow vclamp, so level_floor stays open.
 - A PMOS-input servo amplifier cannot work at the new target near 0.1 V,
   because its pair's drains sit above its sources. Two PMOS followers now
   lift the replica node and the target into the range of an NMOS pair.
@@ -266,6 +284,29 @@ Whole macro benches
   corner needs about 2.5 times fewer device evaluations than this
   architecture has, so the target stays open in signoff/pending with the
   figure of the last CI run.
+- A fourth round compared the first 200 ns of the read deck at tt (14
+  reads after the wake count) with ``rusage all``, four runs at a time. The
+  reference run took 296 CPU seconds: 11406 Newton iterations at 18.6 ms,
+  of which device load is 84 %, over 2676 time points, 20 % of them
+  rejected. This machine is slower per iteration than the one of the third
+  round (14 ms).
+
+  - trtol = 14 took 243 s, with 18 % fewer iterations and 27 % fewer
+    rejected points. Access moved by 7 ps, every power part by less than
+    1 %, every sense level by less than 0.4 mV and the highest bitline by
+    4.5 mV, so the deck now sets it. The sense gaps are judged by the
+    levels bench, not by this one.
+  - trtol = 25 and reltol = 2e-3 with trtol = 14 were 1.5 times faster
+    but missed the bitline peak by 27 to 38 mV and moved done to pre by about
+    30 ps, and chgtol = 1e-13 with trtol = 14 cut the wordline power from
+    164 to 34 uW, so none of them is used.
+  - Moving the address edges from 2 ns after the rising edge onto the
+    falling edge, so that their breakpoints coincide with the clock's,
+    saved nothing (287 s against 286 s). KLU from the same deck failed
+    the operating point on the noise node of a row decoder PMOS.
+
+  At about 41 CPU minutes a corner on this machine the read bench is still
+  2.7 times its budget, so read_bench_cpu and ci_cpu stay open.
 - One levels run still took about 24 s. Four ports give the impedance of
   all four nodes, so four operating points serve where seven did.
   Trapezoidal integration came within 0.35 mV of a run at 1e-4 with a

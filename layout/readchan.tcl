@@ -792,6 +792,18 @@ proc route {rows ports} {
     }
 }
 
+# OUTPUT
+proc write_cell {top} {
+    select top cell
+    puts "readchan: $top [box width] um x [box height] um"
+    drc catchup
+    drc check
+    drc catchup
+    puts "readchan: $top Magic DRC errors [drc list count total]"
+    save $top
+    gds write $top.gds
+}
+
 # COMPARATOR
 set top comparator
 set pairs {{inp inn} {om op} {ps pr} {outs outr} {sb rb}}
@@ -808,9 +820,9 @@ load $top
 set devices [read_subckt $netlist_folder/comparator.spice comparator]
 
 proc device {name} {
-    global devices
+    global devices top
     if {![dict exists $devices $name]} {
-        fail "no $name in the comparator netlist"
+        fail "no $name in the $top netlist"
     }
     return [dict get $devices $name]
 }
@@ -891,14 +903,37 @@ set bias_row [place_row bias [list [resistor XR1]]]
 
 route [list $logic_row $nmos_row $pmos_row $pair_row $load_row $bias_row] {vdd vss inp inn pre sae pd t rsv}
 
-# OUTPUT
-select top cell
-puts "readchan: comparator [box width] um x [box height] um"
-drc catchup
-drc check
-drc catchup
-set errors [drc list count total]
-puts "readchan: Magic DRC errors $errors"
-save $top
-gds write $top.gds
+write_cell $top
+
+# COLUMN LOAD
+# The load's fingers stand between dummies tied to vdd, and every column
+# gets the same cell, drawn the same way round.
+set top colload
+set pairs {}
+set terminals {}
+set row_top 0.0
+set x_right 0.0
+set rails {}
+cellname create $top
+load $top
+set devices [read_subckt $netlist_folder/colload.spice colload]
+
+set logic [list [kit X1] [dict create name X2_fill cell sg13g2_fill_1 bbox {0 -0.22 0.48 4.0} terminals {} paint {}] [kit X2]]
+set logic_row [place_row logic $logic 0.0]
+set logic_width [dict get $logic_row width]
+set logic_y [lindex [dict get $logic_row placed] 0 2]
+lappend rails [list vss $logic_width $logic_y] [list vdd $logic_width [expr {$logic_y + 3.78}]]
+
+set nmos_row [place_row nmos [list [mos XM3] [tap_item vss_tap p vss]]]
+
+set load [device XM2]
+set load_width [snap [expr {[param_um $load w] / [dict get $load params ng]}]]
+set load_length [snap [param_um $load l]]
+set pmos_row [place_row pmos [list [tap_item vdd_tap_left n vdd] [mos XM1] \
+    [mos_item XM2_dummy_left sg13_lv_pmos $load_width $load_length 1 vdd vdd vdd] [mos XM2] \
+    [mos_item XM2_dummy_right sg13_lv_pmos $load_width $load_length 1 vdd vdd vdd] \
+    [mos XM4] [tap_item vdd_tap_right n vdd]] 0.4 nwell]
+
+route [list $logic_row $nmos_row $pmos_row] {vdd vss node vpb vclamp pre wld}
+write_cell $top
 quit -noprompt

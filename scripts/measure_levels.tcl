@@ -7,7 +7,7 @@ namespace eval measure_levels {
     variable nodes {bd rb0 rb1 rb2}
     variable references {rb0 rb1 rb2}
     variable reference_names {ref01 ref12 ref23}
-    variable parts {cell bitline clamp precharge}
+    variable parts {cell bitline precharge}
 }
 
 proc measure_levels::value {values name} {

@@ -87,7 +87,7 @@ test levels-impedance "incremental resistance in kOhm and time constant in ns" -
 test levels-capacitance "each node's capacitance by contributor in fF, the rest from the total" -body {
     lassign [run_script $script [file join $::cases levels_known.txt]] code output
     list $code [figures_of $output {c_bd_cell_ff c_bd_precharge_ff c_bd_rest_ff c_bd_total_ff c_rb2_rest_ff c_rb2_total_ff}]
-} -result {0 {10 12 130 200 91 160}}
+} -result {0 {10 12 138 200 99 160}}
 
 test levels-run-folder "without an argument the file is read from SIGNOFF_DIR" -setup {
     set folder [makeDirectory levels_run]
@@ -174,8 +174,8 @@ test levels-bad-capacitance "a negative node capacitance fails" -body {
 } -result {1 1}
 
 test levels-bad-part "a negative contributor fails" -body {
-    lassign [measure [edited {c_rb0_clamp -8}]] code output
-    list $code [string match "*c_rb0_clamp is negative*" $output]
+    lassign [measure [edited {c_rb0_precharge -8}]] code output
+    list $code [string match "*c_rb0_precharge is negative*" $output]
 } -result {1 1}
 
 test levels-no-supply "a zero vdd fails" -body {
