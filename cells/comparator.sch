@@ -87,96 +87,101 @@ C {lab_pin.sym} 520 30 0 1 {name=l50 lab=op}
 C {lab_pin.sym} 520 90 0 1 {name=l51 lab=vss}
 T {rppd 0.5u x 4 x 20u: matches R2} 610 50 0 0 0.2 0.2 {}
 T {STRONGARM LATCH} 1200 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -560 0 0 {name=M8 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -590 0 1 {name=l52 lab=vdd}
-C {lab_pin.sym} 1320 -530 0 1 {name=l53 lab=la}
-C {lab_pin.sym} 1280 -560 0 0 {name=l54 lab=saeb}
-C {lab_pin.sym} 1320 -560 0 1 {name=l55 lab=vdd}
-T {W=8u: latch tail, fast start of evaluation} 1390 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -440 0 0 {name=M9 l=0.2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -470 0 1 {name=l56 lab=la}
-C {lab_pin.sym} 1320 -410 0 1 {name=l57 lab=ps}
-C {lab_pin.sym} 1280 -440 0 0 {name=l58 lab=om}
-C {lab_pin.sym} 1320 -440 0 1 {name=l59 lab=vdd}
-T {W/L=16/0.2: 3.2 um2 for the latch offset at ff_hot, where it runs at full overdrive} 1390 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -320 0 0 {name=M10 l=0.2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -350 0 1 {name=l60 lab=la}
-C {lab_pin.sym} 1320 -290 0 1 {name=l61 lab=pr}
-C {lab_pin.sym} 1280 -320 0 0 {name=l62 lab=op}
-C {lab_pin.sym} 1320 -320 0 1 {name=l63 lab=vdd}
-T {W/L=16/0.2: matches M9} 1390 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -200 0 0 {name=M11 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -230 0 1 {name=l64 lab=ps}
-C {lab_pin.sym} 1320 -170 0 1 {name=l65 lab=outs}
-C {lab_pin.sym} 1280 -200 0 0 {name=l66 lab=outr}
-C {lab_pin.sym} 1320 -200 0 1 {name=l67 lab=vdd}
-T {W=4u: halves its offset share of 2u, wider lifts the losing output and slows the decision} 1390 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -80 0 0 {name=M12 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -110 0 1 {name=l68 lab=pr}
-C {lab_pin.sym} 1320 -50 0 1 {name=l69 lab=outr}
-C {lab_pin.sym} 1280 -80 0 0 {name=l70 lab=outs}
-C {lab_pin.sym} 1320 -80 0 1 {name=l71 lab=vdd}
-T {W=4u: matches M11} 1390 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 40 0 0 {name=M13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 10 0 1 {name=l72 lab=outs}
-C {lab_pin.sym} 1320 70 0 1 {name=l73 lab=vss}
-C {lab_pin.sym} 1280 40 0 0 {name=l74 lab=outr}
-C {lab_pin.sym} 1320 40 0 1 {name=l75 lab=vss}
-T {W=2u: at 1u it was the largest offset term of the latch} 1390 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 160 0 0 {name=M14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 130 0 1 {name=l76 lab=outr}
-C {lab_pin.sym} 1320 190 0 1 {name=l77 lab=vss}
-C {lab_pin.sym} 1280 160 0 0 {name=l78 lab=outs}
-C {lab_pin.sym} 1320 160 0 1 {name=l79 lab=vss}
-T {W=2u: matches M13} 1390 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 280 0 0 {name=M15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 250 0 1 {name=l80 lab=ps}
-C {lab_pin.sym} 1320 310 0 1 {name=l81 lab=vss}
-C {lab_pin.sym} 1280 280 0 0 {name=l82 lab=saeb}
-C {lab_pin.sym} 1320 280 0 1 {name=l83 lab=vss}
-T {W=0.3u: reset within the low phase} 1390 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 400 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 370 0 1 {name=l84 lab=pr}
-C {lab_pin.sym} 1320 430 0 1 {name=l85 lab=vss}
-C {lab_pin.sym} 1280 400 0 0 {name=l86 lab=saeb}
-C {lab_pin.sym} 1320 400 0 1 {name=l87 lab=vss}
-T {W=0.3u: reset within the low phase} 1390 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 520 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 490 0 1 {name=l88 lab=outs}
-C {lab_pin.sym} 1320 550 0 1 {name=l89 lab=vss}
-C {lab_pin.sym} 1280 520 0 0 {name=l90 lab=saeb}
-C {lab_pin.sym} 1320 520 0 1 {name=l91 lab=vss}
-T {W=0.3u: reset within the low phase} 1390 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 640 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 610 0 1 {name=l92 lab=outr}
-C {lab_pin.sym} 1320 670 0 1 {name=l93 lab=vss}
-C {lab_pin.sym} 1280 640 0 0 {name=l94 lab=saeb}
-C {lab_pin.sym} 1320 640 0 1 {name=l95 lab=vss}
-T {W=0.3u: reset within the low phase} 1390 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -560 0 0 {name=M8 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -590 0 1 {name=l201 lab=vdd}
+C {lab_pin.sym} 1320 -530 0 1 {name=l202 lab=la}
+C {lab_pin.sym} 1280 -560 0 0 {name=l203 lab=saeb}
+C {lab_pin.sym} 1320 -560 0 1 {name=l204 lab=vdd}
+T {W=4u: first-stage tail, sized with its 8 um pair} 1390 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -440 0 0 {name=M9 l=0.2u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -470 0 1 {name=l205 lab=la}
+C {lab_pin.sym} 1320 -410 0 1 {name=l206 lab=ps}
+C {lab_pin.sym} 1280 -440 0 0 {name=l207 lab=om}
+C {lab_pin.sym} 1320 -440 0 1 {name=l208 lab=vdd}
+T {W/L=8/0.2: its offset is divided by the preamp gain, and half the width halves the charge of ps, pr and la} 1390 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -320 0 0 {name=M10 l=0.2u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -350 0 1 {name=l209 lab=la}
+C {lab_pin.sym} 1320 -290 0 1 {name=l210 lab=pr}
+C {lab_pin.sym} 1280 -320 0 0 {name=l211 lab=op}
+C {lab_pin.sym} 1320 -320 0 1 {name=l212 lab=vdd}
+T {W/L=8/0.2: matches M9} 1390 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -200 0 0 {name=M15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -230 0 1 {name=l213 lab=ps}
+C {lab_pin.sym} 1320 -170 0 1 {name=l214 lab=vss}
+C {lab_pin.sym} 1280 -200 0 0 {name=l215 lab=saeb}
+C {lab_pin.sym} 1320 -200 0 1 {name=l216 lab=vss}
+T {W=0.3u: reset within the low phase} 1390 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -80 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -110 0 1 {name=l217 lab=pr}
+C {lab_pin.sym} 1320 -50 0 1 {name=l218 lab=vss}
+C {lab_pin.sym} 1280 -80 0 0 {name=l219 lab=saeb}
+C {lab_pin.sym} 1320 -80 0 1 {name=l220 lab=vss}
+T {W=0.3u: reset within the low phase} 1390 -90 0 0 0.2 0.2 {}
+T {REGENERATION} 1200 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 140 0 0 {name=M20 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 110 0 1 {name=l221 lab=nr}
+C {lab_pin.sym} 1320 170 0 1 {name=l222 lab=vss}
+C {lab_pin.sym} 1280 140 0 0 {name=l223 lab=ps}
+C {lab_pin.sym} 1320 140 0 1 {name=l224 lab=vss}
+T {W=4u: ps rising pulls outr down, so the faster side of the first stage wins. Sized for about 15 fF of wiring on each output} 1390 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 260 0 0 {name=M19 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 230 0 1 {name=l225 lab=ns}
+C {lab_pin.sym} 1320 290 0 1 {name=l226 lab=vss}
+C {lab_pin.sym} 1280 260 0 0 {name=l227 lab=pr}
+C {lab_pin.sym} 1320 260 0 1 {name=l228 lab=vss}
+T {W=4u: matches M20} 1390 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 380 0 0 {name=M13 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 350 0 1 {name=l229 lab=outs}
+C {lab_pin.sym} 1320 410 0 1 {name=l230 lab=ns}
+C {lab_pin.sym} 1280 380 0 0 {name=l231 lab=outr}
+C {lab_pin.sym} 1320 380 0 1 {name=l232 lab=vss}
+T {W=3u: cross pair, its offset is divided by the first-stage gain} 1390 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 500 0 0 {name=M14 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 470 0 1 {name=l233 lab=outr}
+C {lab_pin.sym} 1320 530 0 1 {name=l234 lab=nr}
+C {lab_pin.sym} 1280 500 0 0 {name=l235 lab=outs}
+C {lab_pin.sym} 1320 500 0 1 {name=l236 lab=vss}
+T {W=3u: matches M13} 1390 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 620 0 0 {name=M11 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 590 0 1 {name=l237 lab=vdd}
+C {lab_pin.sym} 1320 650 0 1 {name=l238 lab=outs}
+C {lab_pin.sym} 1280 620 0 0 {name=l239 lab=outr}
+C {lab_pin.sym} 1320 620 0 1 {name=l240 lab=vdd}
+T {W=1.5u: lifts the losing side back quickly, which ends the regeneration} 1390 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 740 0 0 {name=M12 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 710 0 1 {name=l241 lab=vdd}
+C {lab_pin.sym} 1320 770 0 1 {name=l242 lab=outr}
+C {lab_pin.sym} 1280 740 0 0 {name=l243 lab=outs}
+C {lab_pin.sym} 1320 740 0 1 {name=l244 lab=vdd}
+T {W=1.5u: matches M11} 1390 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 860 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 830 0 1 {name=l245 lab=vdd}
+C {lab_pin.sym} 1320 890 0 1 {name=l246 lab=outs}
+C {lab_pin.sym} 1280 860 0 0 {name=l247 lab=sae}
+C {lab_pin.sym} 1320 860 0 1 {name=l248 lab=vdd}
+T {W=0.3u: precharges outs high while sae is low} 1390 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 980 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 950 0 1 {name=l249 lab=vdd}
+C {lab_pin.sym} 1320 1010 0 1 {name=l250 lab=outr}
+C {lab_pin.sym} 1280 980 0 0 {name=l251 lab=sae}
+C {lab_pin.sym} 1320 980 0 1 {name=l252 lab=vdd}
+T {W=0.3u: matches M17} 1390 970 0 0 0.2 0.2 {}
 T {SR LATCH AND RESOLVED FLAG} 2100 -640 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 2200 -560 0 0 {name=x5 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2160 -560 0 0 {name=l96 lab=outs}
-C {lab_pin.sym} 2240 -560 0 1 {name=l97 lab=sb}
-T {inv_1: equal load on both latch outputs} 2300 -570 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 2200 -480 0 0 {name=x6 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2160 -480 0 0 {name=l98 lab=outr}
-C {lab_pin.sym} 2240 -480 0 1 {name=l99 lab=rb}
-T {inv_1: equal load on both latch outputs} 2300 -490 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 2200 -380 0 0 {name=x7 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2140 -400 0 0 {name=l100 lab=sb}
-C {lab_pin.sym} 2140 -360 0 0 {name=l101 lab=tb}
-C {lab_pin.sym} 2260 -380 0 1 {name=l102 lab=t}
-T {nand2_1: t into the decoder gates} 2300 -390 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2140 -400 0 0 {name=l253 lab=tb}
+C {lab_pin.sym} 2140 -360 0 0 {name=l254 lab=outr}
+C {lab_pin.sym} 2260 -380 0 1 {name=l255 lab=t}
+T {nand2_1: t into the decoder gates, tb on the input next to the output for a fast fall. Its inputs match those of x8, so outs and outr carry equal loads} 2300 -390 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nand3_1.sym} 2200 -260 0 0 {name=x8 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2140 -300 0 0 {name=l103 lab=rb}
-C {lab_pin.sym} 2140 -260 0 0 {name=l104 lab=t}
-C {lab_pin.sym} 2140 -220 0 0 {name=l105 lab=pdb}
-C {lab_pin.sym} 2260 -260 0 1 {name=l106 lab=tb}
+C {lab_pin.sym} 2140 -300 0 0 {name=l256 lab=outs}
+C {lab_pin.sym} 2140 -260 0 0 {name=l257 lab=t}
+C {lab_pin.sym} 2140 -220 0 0 {name=l258 lab=pdb}
+C {lab_pin.sym} 2260 -260 0 1 {name=l259 lab=tb}
 T {nand3_1: pd clears t} 2300 -270 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 2200 -140 0 0 {name=x9 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2140 -160 0 0 {name=l107 lab=sb}
-C {lab_pin.sym} 2140 -120 0 0 {name=l108 lab=rb}
-C {lab_pin.sym} 2260 -140 0 1 {name=l109 lab=rsv}
+C {lab_pin.sym} 2140 -160 0 0 {name=l260 lab=outs}
+C {lab_pin.sym} 2140 -120 0 0 {name=l261 lab=outr}
+C {lab_pin.sym} 2260 -140 0 1 {name=l262 lab=rsv}
 T {nand2_1: rsv into the done gate} 2300 -150 0 0 0.2 0.2 {}
 T {PREAMP OUTPUT LOAD} 400 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 520 0 0 {name=C1 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}

@@ -164,6 +164,51 @@ Comparator
   start; it is now vdd. The power-down current came out negative while sae
   and pre still pulsed; they are now held.
 
+- The StrongARM with its outputs reset low took 0.71 ns from sae to t at
+  ss_cold (decision bench, schematic) and 1.05 ns extracted. Its outputs
+  rise through three PMOS devices in series at 1.08 V, and the NMOS cross
+  pair conducts only once they pass its threshold, near 0.5 V when cold.
+  Both outputs therefore climbed together to about 0.45 V before the latch
+  regenerated, and the inverters after them spent another 0.4 ns on the
+  slow edge.
+- A double-tail latch with outputs precharged high, PMOS holders gated by
+  ps and pr and an NMOS tail on sae decided from its own load imbalance,
+  so t never followed the 10 mV input (decision bench, ss_cold, schematic).
+  The tail turned on before ps and pr rose, and both holders let go within
+  20 ps of each other. A tail delayed by one inverter and holders of 2 to
+  4 um decided correctly in only two of eight sizings, at best in 0.66 ns.
+- The second stage now takes ps and pr on NMOS devices in series with the
+  cross pair, its outputs are precharged high while sae is low, and the SR
+  latch takes outs and outr directly, which drops the inverters. With a
+  first-stage pair of 8 um this gave 0.41 ns at ss_cold on the schematic
+  (0.71 ns before). A nand2_2 for the t gate was 0.02 ns faster, but its
+  larger input on outr alone shifted the mean trip point by 6 to 7 mV at
+  ff_hot (offset bench, 30 samples), so both outputs now drive gates of
+  the same size and the mean is 1.2 to 1.4 mV at ff_hot. Offset sigma is
+  then 2.69 mV at ff_hot and 2.39 mV at ss_cold on the schematic, and
+  2.67 mV at ff_hot on the extracted comparator, whose mean is -1.4 to
+  -1.6 mV (offset bench, 30 samples).
+- The drawn latch took 0.93 ns at ss_cold (extracted), with 20 fF of wiring
+  on outs and outr, 14 fF on ps and pr, and 4 fF between the halves of each
+  pair. The same loads put on the schematic as lumped capacitors gave
+  0.79 ns, and the coupling between the halves alone cost 0.07 ns. Control
+  buffers in their own row, and the preamplifier tail and bias devices
+  moved out of the latch rows, brought it to 0.84 ns. Track and spine
+  pitches of 0.6 and 1.5 um gained only 0.01 ns, because the coupling grew,
+  and were dropped. Second-stage devices sized for the wiring (4 um on ps
+  and pr, 3 um cross NMOS, 1.5 um PMOS) give 0.68 ns extracted and
+  0.45 ns on the schematic at ss_cold, still against 0.3 ns. The fall of t
+  passes two gates of the SR latch and is the slower edge by 0.10 ns on
+  the schematic and 0.14 ns extracted at ss_cold.
+- The comparators and outputs still draw 94.3 uW at tt in the first 24
+  reads of the read deck, against 102.9 uW with the StrongARM of one
+  stage in the same reads. The smaller first stage saves the charge of la,
+  ps and pr, but the preamplifier tails (about 9 uW each for the time from
+  pre falling to done), the tail references and the control buffers are
+  unchanged. Half the tail current with twice the load resistance would
+  keep the gain, but its output pole would move to about 4 ns, as long as
+  the window from pre to sae, so it was not taken.
+
 Row decoder and column mux
 --------------------------
 

@@ -806,7 +806,7 @@ proc write_cell {top} {
 
 # COMPARATOR
 set top comparator
-set pairs {{inp inn} {om op} {ps pr} {outs outr} {sb rb}}
+set pairs {{inp inn} {om op} {ps pr} {outs outr} {ns nr}}
 foreach old [glob -nocomplain -directory $out_folder *.mag *.gds *.ext] {
     file delete $old
 }
@@ -863,25 +863,34 @@ proc kit {name} {
 }
 
 # Kit cells abut, with a filler between neighbours so their pins keep clear.
-# The latch's inverters stand under the latch devices, at the left.
-set logic {}
-foreach name {X5 X6 X7 X8 X9 X4 X3 X2 X1} {
-    if {[llength $logic] > 0} {
-        lappend logic [dict create name ${name}_fill cell sg13g2_fill_1 bbox {0 -0.22 0.48 4.0} terminals {} paint {}]
+# The control buffers take a row of their own below the SR latch, so that
+# the latch row carries few tracks and the spines of outs and outr stay short.
+proc logic_row {row names} {
+    global rails
+    set items {}
+    foreach name $names {
+        if {[llength $items] > 0} {
+            lappend items [dict create name ${name}_fill cell sg13g2_fill_1 bbox {0 -0.22 0.48 4.0} terminals {} paint {}]
+        }
+        lappend items [kit $name]
     }
-    lappend logic [kit $name]
+    set placed [place_row $row $items 0.0]
+    set width [dict get $placed width]
+    set y [lindex [dict get $placed placed] 0 2]
+    lappend rails [list vss $width $y] [list vdd $width [expr {$y + 3.78}]]
+    return $placed
 }
-set logic_row [place_row logic $logic 0.0]
-set logic_width [dict get $logic_row width]
-set logic_y [lindex [dict get $logic_row placed] 0 2]
-lappend rails [list vss $logic_width $logic_y] [list vdd $logic_width [expr {$logic_y + 3.78}]]
+set control_row [logic_row control {X4 X3 X2 X1}]
+set latch_row [logic_row latch {X7 X8 X9}]
 
 # Each side of the latch mirrors the other about the middle of its pair
-set nmos_row [place_row nmos [list [mos XM17] [mos XM13] [mos XM14] [mos XM18] [mos XM15] [mos XM16] [mos XM2] \
+set nmos_row [place_row nmos [list [mos XM15] [mos XM19] [mos XM13] [mos XM14] [mos XM20] [mos XM16] \
     [tap_item vss_tap p vss]]]
 
-set pmos_row [place_row pmos [list [tap_item vdd_tap_left n vdd] [mos XM11] [mos XM12] {*}[pair XM9 XM10 vdd] \
-    [mos XM8] [mos XM4] [mos XM5] [mos XM1] [mos XM3] [tap_item vdd_tap_right n vdd]] 0.4 nwell]
+set pmos_row [place_row pmos [list [tap_item vdd_tap_left n vdd] [mos XM17] [mos XM11] [mos XM12] [mos XM18] {*}[pair XM9 XM10 vdd] \
+    [mos XM8] [tap_item vdd_tap_right n vdd]] 0.4 nwell]
+
+set tail_row [place_row tail [list [tap_item tail_tap_left n vdd] [mos XM4] [mos XM5] [mos XM1] [mos XM3] [tap_item tail_tap_right n vdd]] 0.4 nwell]
 
 set pair_row [place_row pair [list [tap_item cs_tap_left n cs] {*}[pair XM6 XM7 cs] [tap_item cs_tap_right n cs]] 0.4 nwell]
 
@@ -899,9 +908,9 @@ proc capacitor {name} {
 }
 
 set load_row [place_row load [list [resistor XR2] [resistor XR3] [capacitor XC1] [capacitor XC2]] 1.0]
-set bias_row [place_row bias [list [resistor XR1]]]
+set bias_row [place_row bias [list [resistor XR1] [mos XM2] [tap_item bias_tap p vss]]]
 
-route [list $logic_row $nmos_row $pmos_row $pair_row $load_row $bias_row] {vdd vss inp inn pre sae pd t rsv}
+route [list $control_row $latch_row $nmos_row $pmos_row $tail_row $pair_row $load_row $bias_row] {vdd vss inp inn pre sae pd t rsv}
 
 write_cell $top
 

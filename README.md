@@ -63,7 +63,7 @@ their figures, and `make check` prints the same table from its own run.
 | bitline_limit (own row) | 0.4 V | 0.653 V | ff_hot | read | open |
 | level_floor (own row) | at least 0.1 V | 0.021 V | ss_cold | read | open |
 | precharge_order (own row) | at least 0 ns | 0.22 ns | ff_hot | read | met |
-| decision_time, drawn comparator (own row) | 0.3 ns | 1.05 ns extracted (0.71 schematic) | ss_cold | decision | open |
+| decision_time, drawn comparator (own row) | 0.3 ns | 0.68 ns extracted (0.45 schematic) | ss_cold | decision | open |
 | model_agreement | 15 % | not built | | model | open |
 | logic_bench, logic_reset | 0 | not built | | logic | open |
 | flow_violations, flow_slack | 0, 0 ns | not built | | flow | open |
@@ -149,13 +149,22 @@ its decision time from sae to t (benches/decision.sp), which is open:
 
 | | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 | --- | --- | --- | --- | --- | --- |
-| decision, schematic (ns) | 0.39 | 0.71 | 0.28 | 0.51 | 0.31 |
-| decision, extracted (ns) | 0.57 | 1.05 | 0.39 | 0.72 | 0.46 |
+| decision, schematic (ns) | 0.28 | 0.45 | 0.21 | 0.37 | 0.23 |
+| decision, extracted (ns) | 0.43 | 0.68 | 0.31 | 0.56 | 0.33 |
 
-The extracted figures are from the CI run, the schematic ones from
-`signoff sim signoff/comparator.toml decision --schematic` at each corner.
-The latch nodes carry about 17 fF of tracks and spines, which slows the
-drawn latch.
+The extracted figures are from `signoff run signoff/comparator.toml`, the
+schematic ones from `signoff sim signoff/comparator.toml decision
+--schematic` at each corner.
+
+The latch has two stages. The PMOS input pair charges ps and pr from vss
+when sae rises, and ps and pr drive the NMOS inputs of a StrongARM stage
+whose outputs are precharged high, so its cross pair starts with full gate
+drive. outs and outr go straight into the SR latch. The control buffers,
+the SR latch, the NMOS and PMOS devices of the latch and the preamplifier
+tail are drawn in rows of their own, so the rows that carry outs and outr
+hold few tracks. Each latch output still carries 19 to 20 fF of extracted
+wiring, 4 fF of it to the other output, and the fall of t passes two gates
+of the SR latch, which makes it the slower edge.
 
 ## Crossings
 
