@@ -194,8 +194,10 @@ Findings
      - Unselected bitlines float while reading and were kicked to 0.574 V
        at ff_hot, and every mux gate toggled in every precharge.
      - serious
-     - Planned: a keeper on each bitline, switched only when the column
-       changes. Not built yet, so the row stays open.
+     - A keeper on each data bitline, off only for the selected column,
+       and select lines that move only with the column address. The
+       wordline kick and the start from V_L still lift bitlines and nodes
+       above 0.40 V, so the row stays open (design failures, column mux).
      - read bench ``bl_max_v`` (row bitline_limit)
    * - DR16
      - Active power was 622.6 uW at tt against 400 uW.

@@ -232,9 +232,7 @@ Row decoder and column mux
   every mux switch is off in power-down.
 - With one NMOS a cell the columns lost the junction of the off devices,
   so a floating unselected bitline is kicked higher as its wordline rises:
-  0.619 V at ff_hot against 0.574 V before. It is not mended yet. A keeper
-  on each bitline, switched only when the column changes, is the planned
-  fix, and bitline_limit stays open until then.
+  0.619 V at ff_hot against 0.574 V before. Keepers came next (below).
 
 - A dummy wordline driven by a full copy of the local driver into four
   cell0 gates rose at 1.15 to 1.23 ns at ss_cold, before the slowest local
@@ -245,6 +243,44 @@ Row decoder and column mux
 - The highest bitline at the first read edge is set by the follower's
   wake-up level (0.437 V at tt in the scratch deck), not by a kick, so the
   planned bitline keepers alone will not clear bitline_limit.
+- Each data bitline now has a keeper, a 0.15/1 um NMOS to a bus that a
+  follower on vclamp holds, switched off for the selected column by a NAND2
+  of its two select lines. The select lines are NOR2 gates of the address
+  and pd and no longer rise with pre, so only the lines of a changed
+  address move. Over the first 19 reads of a scratch read deck (60 to
+  250 ns at tt) the logic domain drew 81 uA against 119 uA before, which
+  saves 46 uW. The keepers replace the bitline pull-downs of power-down,
+  so bd's capacitance did not grow (levels bench, ff_hot, 283.4 against
+  283.6 fF). The reference dummies no longer switch and stay as off
+  devices. bitline_limit is still missed after three attempts:
+
+  - A 1 um bus follower let the bus sag to 0.31 V at ff_hot under the
+    current of the three unselected cells of the active group. The highest
+    bitline after the first 140 ns was 0.60 V (scratch deck, ff_hot), from
+    the wordline kick. A cell's channel forms as its local wordline rises
+    and lifts its own bitline by 0.15 to 0.3 V (most for cell0) before the
+    cell discharges it. Before the keepers, every bitline and node was
+    first dropped by about 0.2 V when the mux gates turned off at pre
+    falling, which hid part of this kick.
+  - A strong keeper (0.3/0.13 um, about 7 kOhm) reached 0.67 V against
+    0.68 V for the weak one with the bus at the same level, and raised the
+    logic current from 95 to 133 uA (scratch deck, ff_hot). The kick is over in about 0.2 ns, so
+    only a keeper that fights the cell for the whole read could hold it.
+  - A 3 um follower held the bus 20 mV above bd (0.41 V at 240 ns,
+    scratch deck, ff_hot) and the peak rose to 0.68 V. The follower is now 2 um. With the nodes
+    starting from V_L, bd and the reference nodes also pass 0.40 V in the
+    levels bench (0.47 and 0.42 V at ff_hot nominal against 0.38 V
+    before). The gaps grew at the same time, the smallest nominal one
+    from 26.1 to 29.8 mV and the separation over 30 samples from 21.85 to
+    25.53 mV (levels bench, ff_hot).
+
+  The whole read bench at ff_hot then gave 0.867 V against 0.653 V before,
+  with no errors, an access time of 5.69 ns and 730 uW against 794 uW.
+  The first reads add to it, because V_L at ff_hot is 0.55 V at the first
+  read edge and falls below 0.40 V only after about 130 ns. Meeting the
+  row needs a read that starts about 0.3 V below the limit on every
+  bitline of the active group (a lower V_L, or bitlines held low and
+  precharged ahead of the clock edge), which changes the level plan.
 
 Layout
 ------

@@ -46,7 +46,7 @@ xarray vss
 + array
 
 * COLUMNS
-xcolmux vddlog vss pre pd ca0 ca1 ca2 ca3
+xcolmux vddlog vss pd vclamp ca0 ca1 ca2 ca3
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 rbl0 rbl1 rbl2
 + bd rb0 rb1 rb2 colmux
 
