@@ -6,7 +6,8 @@ S {}
 E {}
 C {iopin.sym} -1200 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -1200 -380 0 0 {name=p2 lab=vss}
-C {ipin.sym} -1200 -360 0 0 {name=p3 lab=wlen}
+C {ipin.sym} -1200 -360 0 0 {name=p3 lab=pre}
+C {ipin.sym} -1200 -350 0 0 {name=p12 lab=rdy}
 C {ipin.sym} -1200 -340 0 0 {name=p4 lab=ra0}
 C {ipin.sym} -1200 -320 0 0 {name=p5 lab=ra1}
 C {ipin.sym} -1200 -300 0 0 {name=p6 lab=ra2}
@@ -24,87 +25,85 @@ C {sg13g2_stdcells/sg13g2_inv_2.sym} -1100 0 0 0 {name=XIP[5:0] VDD=vdd VSS=vss 
 C {lab_pin.sym} -1140 0 0 0 {name=l13 lab=a0n,a1n,a2n,a3n,c2n,c3n}
 C {lab_pin.sym} -1060 0 0 1 {name=l14 lab=a0p,a1p,a2p,a3p,c2p,c3p}
 T {inv_2: two predecoder inputs and the wire} -1020 30 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} -1100 100 0 0 {name=XWN VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -1140 100 0 0 {name=l15 lab=wlen}
-C {lab_pin.sym} -1060 100 0 1 {name=l16 lab=wlenb}
-T {inv_2: as XIN} -1020 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1100 250 0 0 {name=MPWL l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1100 250 0 0 {name=MPWL l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1080 220 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} -1080 280 0 1 {name=l18 lab=wlenp}
-C {lab_pin.sym} -1120 250 0 0 {name=l19 lab=wlenb}
+C {lab_pin.sym} -1120 250 0 0 {name=l19 lab=pre}
 C {lab_pin.sym} -1080 250 0 1 {name=l20 lab=vdd}
-T {W=12u: thirteen nand3 inputs and 86 um of wire} -960 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1100 350 0 0 {name=MNWL l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W=8u: five group nand3 inputs and 86 um of wire, about 45 fF, while pre carries three other gates} -960 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1100 350 0 0 {name=MNWL l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1080 320 0 1 {name=l21 lab=wlenp}
 C {lab_pin.sym} -1080 380 0 1 {name=l22 lab=vss}
-C {lab_pin.sym} -1120 350 0 0 {name=l23 lab=wlenb}
+C {lab_pin.sym} -1120 350 0 0 {name=l23 lab=pre}
 C {lab_pin.sym} -1080 350 0 1 {name=l24 lab=vss}
-T {W=5u: falls at the end of a read, half the PMOS} -960 340 0 0 0.2 0.2 {}
+T {W=3u: falls at the end of a read} -960 340 0 0 0.2 0.2 {}
+T {The sequencer's pre is the complement of wlen one gate earlier, so the enable takes it through a single inverter.} -1100 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -1100 450 0 0 {name=CWLEN model=cparasitic C=8.6f spiceprefix=X}
 C {lab_pin.sym} -1100 420 0 1 {name=l25 lab=wlenp}
 C {lab_pin.sym} -1100 480 0 1 {name=l26 lab=vss}
 T {86 um Metal1 to the decoders} -1080 440 0 0 0.2 0.2 {}
 T {ROW PREDECODERS} -600 -200 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -500 -400 0 0 {name=MPPA[7:0] l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Rows follow the address registers and rdy, and change only with the row, so only the group lines carry the enable.} -600 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 -400 0 0 {name=MPPA[7:0] l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -480 -430 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} -480 -370 0 1 {name=l28 lab=lob0,lob1,lob2,lob3,hib0,hib1,hib2,hib3}
 C {lab_pin.sym} -520 -400 0 0 {name=l29 lab=a1n,a1n,a1p,a1p,a3n,a3n,a3p,a3p}
 C {lab_pin.sym} -480 -400 0 1 {name=l30 lab=vdd}
-T {W=1.2u: rises only at the end of a read} -360 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -500 -300 0 0 {name=MPPB[7:0] l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W=2u: deselects the old row before the group line rises} -360 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 -300 0 0 {name=MPPB[7:0] l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -480 -330 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} -480 -270 0 1 {name=l32 lab=lob0,lob1,lob2,lob3,hib0,hib1,hib2,hib3}
 C {lab_pin.sym} -520 -300 0 0 {name=l33 lab=a0n,a0p,a0n,a0p,a2n,a2p,a2n,a2p}
 C {lab_pin.sym} -480 -300 0 1 {name=l34 lab=vdd}
 T {W=1.2u: as MPPA} -360 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -500 -200 0 0 {name=MPPC[7:0] l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -480 -230 0 1 {name=l35 lab=vdd}
-C {lab_pin.sym} -480 -170 0 1 {name=l36 lab=lob0,lob1,lob2,lob3,hib0,hib1,hib2,hib3}
-C {lab_pin.sym} -520 -200 0 0 {name=l37 lab=wlenp}
-C {lab_pin.sym} -480 -200 0 1 {name=l38 lab=vdd}
-T {W=1.2u: as MPPA} -360 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 -100 0 0 {name=MNPC[7:0] l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -480 -130 0 1 {name=l39 lab=lob0,lob1,lob2,lob3,hib0,hib1,hib2,hib3}
-C {lab_pin.sym} -480 -70 0 1 {name=l40 lab=pm0,pm1,pm2,pm3,pm4,pm5,pm6,pm7}
-C {lab_pin.sym} -520 -100 0 0 {name=l41 lab=wlenp}
-C {lab_pin.sym} -480 -100 0 1 {name=l42 lab=vss}
-T {W=2.5u: three in series drive the line inverter. Gating with wlen leaves every row stack with two off devices in power-down.} -360 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 0 0 0 {name=MNPA[7:0] l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -480 -30 0 1 {name=l43 lab=pm0,pm1,pm2,pm3,pm4,pm5,pm6,pm7}
+C {lab_pin.sym} -480 -30 0 1 {name=l43 lab=lob0,lob1,lob2,lob3,hib0,hib1,hib2,hib3}
 C {lab_pin.sym} -480 30 0 1 {name=l44 lab=pn0,pn1,pn2,pn3,pn4,pn5,pn6,pn7}
 C {lab_pin.sym} -520 0 0 0 {name=l45 lab=a1n,a1n,a1p,a1p,a3n,a3n,a3p,a3p}
 C {lab_pin.sym} -480 0 0 1 {name=l46 lab=vss}
-T {W=2.5u: as MNPC} -360 -10 0 0 0.2 0.2 {}
+T {W=2.5u: three in series drive the line inverter} -360 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 100 0 0 {name=MNPB[7:0] l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -480 70 0 1 {name=l47 lab=pn0,pn1,pn2,pn3,pn4,pn5,pn6,pn7}
-C {lab_pin.sym} -480 130 0 1 {name=l48 lab=vss}
+C {lab_pin.sym} -480 130 0 1 {name=l48 lab=pm0,pm1,pm2,pm3,pm4,pm5,pm6,pm7}
 C {lab_pin.sym} -520 100 0 0 {name=l49 lab=a0n,a0p,a0n,a0p,a2n,a2p,a2n,a2p}
 C {lab_pin.sym} -480 100 0 1 {name=l50 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 -200 0 0 {name=MPPC[7:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -480 -230 0 1 {name=l35 lab=vdd}
+C {lab_pin.sym} -480 -170 0 1 {name=l36 lab=lob0,lob1,lob2,lob3,hib0,hib1,hib2,hib3}
+C {lab_pin.sym} -520 -200 0 0 {name=l37 lab=rdy}
+C {lab_pin.sym} -480 -200 0 1 {name=l38 lab=vdd}
+T {W=0.5u: rdy changes only at wake-up and power-down} -360 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 200 0 0 {name=MNPC[7:0] l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -480 170 0 1 {name=l39 lab=pm0,pm1,pm2,pm3,pm4,pm5,pm6,pm7}
+C {lab_pin.sym} -480 230 0 1 {name=l40 lab=vss}
+C {lab_pin.sym} -520 200 0 0 {name=l41 lab=rdy}
+C {lab_pin.sym} -480 200 0 1 {name=l42 lab=vss}
+T {W=2.5u: as MNPA. With rdy low every row stack has two off devices in power-down.} -360 190 0 0 0.2 0.2 {}
 T {W=2.5u: as MNPA} -360 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -500 250 0 0 {name=MPLO[7:0] l=0.18u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -480 220 0 1 {name=l51 lab=vdd}
-C {lab_pin.sym} -480 280 0 1 {name=l52 lab=lo0,lo1,lo2,lo3,hi0,hi1,hi2,hi3}
-C {lab_pin.sym} -520 250 0 0 {name=l53 lab=lob0,lob1,lob2,lob3,hib0,hib1,hib2,hib3}
-C {lab_pin.sym} -480 250 0 1 {name=l54 lab=vdd}
-T {W=8u L=0.18u: four row nand2 and 48 um. Off in power-down, and L=0.18u leaks 3 times less.} -360 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 350 0 0 {name=MNLO[7:0] l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -480 320 0 1 {name=l55 lab=lo0,lo1,lo2,lo3,hi0,hi1,hi2,hi3}
-C {lab_pin.sym} -480 380 0 1 {name=l56 lab=vss}
-C {lab_pin.sym} -520 350 0 0 {name=l57 lab=lob0,lob1,lob2,lob3,hib0,hib1,hib2,hib3}
-C {lab_pin.sym} -480 350 0 1 {name=l58 lab=vss}
-T {W=3u: falls at the end of a read} -360 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -500 450 0 0 {name=CPRE[7:0] model=cparasitic C=4.8f spiceprefix=X}
-C {lab_pin.sym} -500 420 0 1 {name=l59 lab=lo0,lo1,lo2,lo3,hi0,hi1,hi2,hi3}
-C {lab_pin.sym} -500 480 0 1 {name=l60 lab=vss}
-T {48 um Metal1 along the decoder} -480 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 350 0 0 {name=MPLO[7:0] l=0.18u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -480 320 0 1 {name=l51 lab=vdd}
+C {lab_pin.sym} -480 380 0 1 {name=l52 lab=lo0,lo1,lo2,lo3,hi0,hi1,hi2,hi3}
+C {lab_pin.sym} -520 350 0 0 {name=l53 lab=lob0,lob1,lob2,lob3,hib0,hib1,hib2,hib3}
+C {lab_pin.sym} -480 350 0 1 {name=l54 lab=vdd}
+T {W=8u L=0.18u: four row nand2 and 48 um. Off in power-down, and L=0.18u leaks 3 times less.} -360 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 450 0 0 {name=MNLO[7:0] l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -480 420 0 1 {name=l55 lab=lo0,lo1,lo2,lo3,hi0,hi1,hi2,hi3}
+C {lab_pin.sym} -480 480 0 1 {name=l56 lab=vss}
+C {lab_pin.sym} -520 450 0 0 {name=l57 lab=lob0,lob1,lob2,lob3,hib0,hib1,hib2,hib3}
+C {lab_pin.sym} -480 450 0 1 {name=l58 lab=vss}
+T {W=5u: the old row must be off before the group line rises} -360 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -500 550 0 0 {name=CPRE[7:0] model=cparasitic C=4.8f spiceprefix=X}
+C {lab_pin.sym} -500 520 0 1 {name=l59 lab=lo0,lo1,lo2,lo3,hi0,hi1,hi2,hi3}
+C {lab_pin.sym} -500 580 0 1 {name=l60 lab=vss}
+T {48 um Metal1 along the decoder} -480 540 0 0 0.2 0.2 {}
 T {ROW DECODER} 0 -200 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MPRA[15:0] l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MPRA[15:0] l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 20 -70 0 1 {name=l62 lab=rsb0,rsb1,rsb2,rsb3,rsb4,rsb5,rsb6,rsb7,rsb8,rsb9,rsb10,rsb11,rsb12,rsb13,rsb14,rsb15}
 C {lab_pin.sym} -20 -100 0 0 {name=l63 lab=lo0,lo1,lo2,lo3,lo0,lo1,lo2,lo3,lo0,lo1,lo2,lo3,lo0,lo1,lo2,lo3}
 C {lab_pin.sym} 20 -100 0 1 {name=l64 lab=vdd}
-T {W=2u: deselect has the rest of the cycle} 140 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPRB[15:0] l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W=3u: deselects the old row within the enable delay} 140 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPRB[15:0] l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 20 30 0 1 {name=l66 lab=rsb0,rsb1,rsb2,rsb3,rsb4,rsb5,rsb6,rsb7,rsb8,rsb9,rsb10,rsb11,rsb12,rsb13,rsb14,rsb15}
 C {lab_pin.sym} -20 0 0 0 {name=l67 lab=hi0,hi0,hi0,hi0,hi1,hi1,hi1,hi1,hi2,hi2,hi2,hi2,hi3,hi3,hi3,hi3}
@@ -164,12 +163,12 @@ C {lab_pin.sym} 480 400 0 0 {name=l101 lab=c2n,c2p,c2n,c2p,vdd}
 C {lab_pin.sym} 520 400 0 1 {name=l102 lab=vss}
 T {W=5u: as MNGA} 640 390 0 0 0.2 0.2 {}
 T {The reference decoder has its address inputs on vdd so that gsrb falls with the same delay as gsb} 500 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 550 0 0 {name=MPGS[3:0] l=0.18u w=28u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 550 0 0 {name=MPGS[3:0] l=0.18u w=36u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 520 0 1 {name=l103 lab=vdd}
 C {lab_pin.sym} 520 580 0 1 {name=l104 lab=gs0,gs1,gs2,gs3}
 C {lab_pin.sym} 480 550 0 0 {name=l105 lab=gsb0,gsb1,gsb2,gsb3}
 C {lab_pin.sym} 520 550 0 1 {name=l106 lab=vdd}
-T {W=28u: one wordline of four cell0 in series with MPD. L=0.18u because it is off in power-down.} 640 540 0 0 0.2 0.2 {}
+T {W=36u: one wordline of four cell0 in series with MPD, and the last stage of the enable. L=0.18u because it is off in power-down.} 640 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 650 0 0 {name=MNGS[3:0] l=0.13u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 620 0 1 {name=l107 lab=gs0,gs1,gs2,gs3}
 C {lab_pin.sym} 520 680 0 1 {name=l108 lab=vss}
@@ -236,12 +235,12 @@ C {lab_pin.sym} 1120 450 0 1 {name=l146 lab=vss}
 T {W=0.5u: as MNDG} 1240 440 0 0 0.2 0.2 {}
 T {DUMMY WORDLINE} 1100 560 0 0 0.4 0.4 {}
 T {Rises with gsr in every read through a scaled copy of the local driver and the heaviest local wordline, so the read channel starts its loads once a real wordline is up} 1100 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 650 0 0 {name=MPWD l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 650 0 0 {name=MPWD l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 620 0 1 {name=l147 lab=gsr}
 C {lab_pin.sym} 1120 680 0 1 {name=l148 lab=wld}
 C {lab_pin.sym} 1080 650 0 0 {name=l149 lab=vss}
 C {lab_pin.sym} 1120 650 0 1 {name=l150 lab=vdd}
-T {W=3u: a quarter of MPD, driving a quarter of its load} 1240 640 0 0 0.2 0.2 {}
+T {W=2u: a sixth of MPD into a quarter of its load, so that the loads start once the heaviest local wordline has reached 80 %} 1240 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 750 0 0 {name=MNWD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 720 0 1 {name=l151 lab=wld}
 C {lab_pin.sym} 1120 780 0 1 {name=l152 lab=vss}

@@ -282,6 +282,51 @@ Row decoder and column mux
   bitline of the active group (a lower V_L, or bitlines held low and
   precharged ahead of the clock edge), which changes the level plan.
 
+- The wlen-gated decoder took the local wordline to 50 % at 1.25 ns from
+  clk at ss_cold against 0.8 ns, and the row decoder took 166 uW at tt
+  against 100 uW (read bench). pre fell at 0.58 ns and wlen rose at
+  0.64 ns, then five stages of predecoder, row NAND and driver followed,
+  and every read swung the predecoder, row and group lines. The rows now
+  follow the address registers alone and the enable reaches only the group
+  lines, taken from pre through one inverter. A decoder deck (sequencer,
+  row decoder and array with the bitlines held at 0.3 V, 44 reads of the
+  read pattern) gave 1.165 ns at ss_cold and 118.7 uW at tt, with no
+  deselected wordline above 0.07 V at a row change.
+- The inverter on pre slowed pre from 0.58 to 0.65 ns at ss_cold. A
+  nand2_2 for pre, a larger pre inverter and a 36 um group driver gave
+  1.10 ns at ss_cold and 122.5 uW at tt (decoder deck). pre still falls at
+  0.64 ns, because the nand2_2 loads the xnor. After pre the inverter, the
+  group NAND3, the group driver and the local driver take 0.12, 0.12, 0.10
+  and 0.12 ns.
+- Ungated rows would again leave one off device in some row stacks in
+  power-down, so the predecoders take rdy, which is low in power-down and
+  steady while reading. The decoder then draws 0.53 uA at ff_hot (wake
+  bench), against 0.51 uA before.
+- With the faster wordline the dummy wordline rose before the heaviest
+  local wordline reached 80 %. Its driver is now a sixth of the local
+  driver, so it rises at 1.21 ns at ss_cold, after the local wordline's
+  80 % point. In a 44-read short deck of the read bench the wordline took
+  1.086 ns at ss_cold (1.246 ns before) and 0.70 ns at tt (0.81 ns
+  before), with no read error. The row decoder took 128 uW at tt against
+  168 uW before, still over its 100 uW, and the loads 182.5 uW against
+  176 uW, because pre falls and rises about 30 ps later. The load drains at
+  the 80 % point then show their precharge level, 1.003 V at ss_cold
+  against 0.996 V before, when the early loads had begun to pull them
+  down. The drains sit at 1.002 V through the precharge while the nodes
+  are at 0.30 V, so the drain equalizer does not hold them at the node.
+- 0.8 ns is out of reach while the enable comes through the sequencer's
+  window logic, since the phase register, the xnor and pre's NAND take
+  0.64 ns at ss_cold and four stages must follow. An enable from the clock
+  itself (rdy and clk, held by wlen) would arrive before the address
+  registers change, so it would raise the previous row's wordline in the
+  new group, and was not taken. A register for the enable that clears at
+  done would race with done's fall after the edge.
+- The remaining decoder power comes from lines that swing in every read:
+  the group line with the junctions of its 16 drivers, the reference group
+  line, their NAND3 outputs and the enable, on top of about 0.45 pF of
+  wordline gate. Narrower local drivers would cut the group line but add
+  to the 0.12 ns of the last stage.
+
 Layout
 ------
 

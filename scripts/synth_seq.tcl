@@ -12,6 +12,9 @@ yosys abc -liberty $liberty
 yosys hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 yosys opt_clean -purge
 yosys autoname
+
+# pre starts the wordline enable in the row decoder, so its gate gets twice the drive
+yosys chtype -set sg13g2_nand2_2 c:pre_sg13g2_nand2_1_Y
 yosys check -assert
 yosys tee -o build/seq/stat.txt stat -liberty $liberty
 

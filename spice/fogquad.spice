@@ -6,7 +6,7 @@ xseq vddlog vss a0 a1 a2 a3 a4 a5 a6 a7 clk pd done
 + ra0 ra1 ra2 ra3 ca0 ca1 ca2 ca3 wlen pre sae kick rdyi fogquad_seq
 
 * ROWS AND ARRAY
-xrowdec vddwl vss wlen ra0 ra1 ra2 ra3 ca2 ca3
+xrowdec vddwl vss pre rdyi ra0 ra1 ra2 ra3 ca2 ca3
 + wl0_0 wl0_1 wl0_2 wl0_3 wlr0
 + wl1_0 wl1_1 wl1_2 wl1_3 wlr1
 + wl2_0 wl2_1 wl2_2 wl2_3 wlr2
