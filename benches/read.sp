@@ -20,9 +20,8 @@ fogquad read bench: the whole macro reads the pattern at 100 MHz into 20 fF
 set num_threads=1
 
 * The decisions carry tens of millivolts, so SPICE's default tolerance serves
-* here and halves the run time against the sign-off setting of 1e-4. A looser
-* truncation error saves a fifth more and moves access by under 10 ps.
-option reltol=1e-3 trtol=14
+* here and halves the run time against the sign-off setting of 1e-4.
+option reltol=1e-3
 tran 1n $&t_stop
 
 * POWER WHILE READING

@@ -207,12 +207,13 @@ Findings
      - read bench ``power_*_uw`` at tt
    * - DR17
      - The whole of CI took 291 CPU minutes, the read bench 36 to 43 a
-       corner, so a 2-core machine would pass CI's 120 minutes.
+       corner, so a 2-core machine would run past CI's 120 minutes.
      - serious
      - The read deck was profiled and its tolerances measured against a run
        at 1e-4, one NMOS a cell, a shorter wake bench and a levels bench
-       with four operating points. The read bench stays above its
-       15 minutes (see the design failures).
+       with four operating points, and a looser truncation error in the
+       read deck. The read bench stays above its 15 minutes (see the
+       design failures).
      - ``make check`` prints the analysis CPU minutes of each bench, and
        ``.ci/run`` the CPU time of the whole run
    * - DR18
@@ -270,7 +271,9 @@ Findings
      - moderate
      - Open: the kick now reaches vpb through a transmission gate, but vpb
        is 216 to 317 mV off at the first read, which then keeps only 4.8
-       to 8.6 mV of margin.
+       to 8.6 mV of margin. vclamp charges its 0.5 pF decap only once nd
+       has risen and settles about 40 ns after release, and the servo,
+       starved while it is low, pulls vpb down (design failures, bias).
      - wake bench ``vpb_wake_error_mv`` and ``wake_gap_mv`` at every corner
 
 Not taken

@@ -450,3 +450,22 @@ Whole macro benches
   the high side. The run now ends just after the first read after the wake
   count and runs on to the second read only when the first is wrong, which
   saves about a fifth of the iterations.
+- The CI run of dc1da2b, the first with trtol = 14 in the read deck, the
+  bitline keepers, the new row decoder and the extracted comparator and
+  loads together, lost the read at ss_cold: ngspice stopped with "timestep
+  too small" at 2.232 us (node clk, just after a rising edge), so
+  read_errors, access, bitline_limit, level_floor and precharge_order had
+  no ss_cold figure and the run ended in SIGNOFF FAIL. The other four
+  corners read with no error. The full ss_cold reads of the keepers and of
+  the new row decoder, each alone and without trtol, had finished. trtol
+  is back at its default in the read deck.
+- In the same run one levels sample (ss_cold, sample 25) stopped with
+  "timestep too small" at 35 ns on bias_gate, the node of the bench's own
+  PMOS mirror that stands for the system's ibias source, so separation had
+  no figure there. Not mended yet.
+- The same run took 501 CPU minutes (64 minutes on 8 cores), against 289
+  in the run before. The read runs took 59.5 to 63.1 CPU minutes, the
+  levels runs 53 s on average against 17.8 s, and the offset runs 18.6 s
+  against 7.8 s. The levels and offset benches now carry the extracted
+  comparators (and the levels bench the extracted loads and the keepers);
+  which of these costs the time is not analysed yet.
