@@ -420,8 +420,8 @@ Whole macro benches
   - trtol = 14 took 243 s, with 18 % fewer iterations and 27 % fewer
     rejected points. Access moved by 7 ps, every power part by less than
     1 %, every sense level by less than 0.4 mV and the highest bitline by
-    4.5 mV, so the deck now sets it. The sense gaps are judged by the
-    levels bench, not by this one.
+    4.5 mV, so the deck took it, until the ss_cold read of the next CI
+    run stopped with it (below).
   - trtol = 25 and reltol = 2e-3 with trtol = 14 were 1.5 times faster
     but missed the bitline peak by 27 to 38 mV and moved done to pre by about
     30 ps, and chgtol = 1e-13 with trtol = 14 cut the wordline power from
@@ -431,8 +431,8 @@ Whole macro benches
     saved nothing (287 s against 286 s). KLU from the same deck failed
     the operating point on the noise node of a row decoder PMOS.
 
-  At about 41 CPU minutes a corner on this machine the read bench is still
-  2.7 times its budget, so read_bench_cpu and ci_cpu stay open.
+  At about 41 CPU minutes a corner on this machine the read bench would
+  still be 2.7 times its budget, so read_bench_cpu and ci_cpu stay open.
 - One levels run still took about 24 s. Four ports give the impedance of
   all four nodes, so four operating points serve where seven did.
   Trapezoidal integration came within 0.35 mV of a run at 1e-4 with a
@@ -462,7 +462,15 @@ Whole macro benches
 - In the same run one levels sample (ss_cold, sample 25) stopped with
   "timestep too small" at 35 ns on bias_gate, the node of the bench's own
   PMOS mirror that stands for the system's ibias source, so separation had
-  no figure there. Not mended yet.
+  no figure there. The sample stops the same way on its own. Damped
+  trapezoidal integration (xmu = 0.4) finished it, moving the nominal gaps
+  at ss_cold by at most 0.45 mV, but then stopped sample 5 at 5.4 ns on
+  the same node. Gear integration finished both, but stopped sample 12 at
+  65 ns on ibias (30-sample runs at ss_cold with ``signoff sim``). Each
+  method stops one sample in thirty at ss_cold, always on the ibias input
+  or the bench's mirror, which never happened in the run before the
+  keepers and the extracted cells. The deck keeps plain trapezoidal
+  integration, and the cause is still to be found.
 - The same run took 501 CPU minutes (64 minutes on 8 cores), against 289
   in the run before. The read runs took 59.5 to 63.1 CPU minutes, the
   levels runs 53 s on average against 17.8 s, and the offset runs 18.6 s

@@ -50,7 +50,11 @@ estimated wire loads, and no row is judged on the model yet. That run ended
 in SIGNOFF FAIL, because the read at ss_cold stopped with "timestep too
 small" at 2.23 us and one levels sample at ss_cold stopped the same way, so
 the rows that rest on them have no ss_cold figure (see the design
-failures). Rows marked open stand in signoff/pending with their figures.
+failures). Since that run the read deck is back at SPICE's default
+truncation error, and no full CI run has been made of it. The levels
+sample fails with every integration method tried (one sample in thirty at
+ss_cold each), so that failure stays. Rows marked open stand in signoff/pending with
+their figures.
 
 | row | limit | result | worst corner | bench | status |
 | --- | --- | --- | --- | --- | --- |
