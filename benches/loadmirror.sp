@@ -10,8 +10,6 @@ meas dc ratio_high max ratio
 let spread_pct = (ratio_high - ratio_low) / ((ratio_high + ratio_low) / 2) * 100
 let ratio_at_low = ratio[0]
 let ratio_at_high = ratio[length(ratio) - 1]
-echo "ratio_min = $&ratio_low"
-echo "ratio_max = $&ratio_high"
 echo "ratio_node_low = $&ratio_at_low"
 echo "ratio_node_high = $&ratio_at_high"
 echo "spread_pct = $&spread_pct"

@@ -927,11 +927,7 @@ cellname create $top
 load $top
 set devices [read_subckt $netlist_folder/colload.spice colload]
 
-set logic [list [kit X1] [dict create name X2_fill cell sg13g2_fill_1 bbox {0 -0.22 0.48 4.0} terminals {} paint {}] [kit X2]]
-set logic_row [place_row logic $logic 0.0]
-set logic_width [dict get $logic_row width]
-set logic_y [lindex [dict get $logic_row placed] 0 2]
-lappend rails [list vss $logic_width $logic_y] [list vdd $logic_width [expr {$logic_y + 3.78}]]
+set logic_row [logic_row logic {X1 X2}]
 
 set nmos_row [place_row nmos [list [mos XM3] [tap_item vss_tap p vss]]]
 
