@@ -169,6 +169,13 @@ vport2 rb2 0 dc 0 portnum 4 z0=1e9
 .save v(bl4) v(rbl0) v(rbl1) v(rbl2) v(ibias) v(vclamp) v(vpb) v(xbias.vl)
 .save v(xbias.vt) v(xbias.vr) i(vld) i(vbias)
 
+* NUMERICAL DAMPING
+* 10 aF from every node to ground. Without it a levels run at ss_cold (sample
+* 25) stopped with 'timestep too small' 0.25 ns after sae, in the regeneration
+* of an extracted comparator; with it that run ends, and the levels and node
+* capacitances of sample 1 there move by at most 0.12 mV and 0.04 fF.
+.option cshunt=1e-17
+
 .control
 set num_threads=1
 

@@ -236,4 +236,9 @@ xdummy vddcmp 0 dummydut cmpdummy
 .nodeset v(t)=0
 .options noopiter
 
+* NUMERICAL DAMPING
+* 10 aF from every node to ground, against 'timestep too small' in the
+* regeneration of the extracted comparators (the levels bench gives the case).
+.option cshunt=1e-17
+
 .end
