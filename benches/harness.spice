@@ -35,8 +35,3 @@ xdut vddwl vddld vddbias vddcmp vddlog 0 clk pd ibias a0 a1 a2 a3 a4 a5 a6 a7 d0
 cd0 d0 0 20f
 cd1 d1 0 20f
 crdy rdy 0 20f
-
-* NUMERICAL DAMPING
-* 10 aF from every node to ground, against 'timestep too small' in the
-* regeneration of the extracted comparators (the levels bench gives the case).
-.option cshunt=1e-17

@@ -51,6 +51,15 @@ rkick kick_source kick 200
 vrdy rdyi_source 0 0
 rrdy rdyi_source rdyi 200
 
+* LATCH STEPS
+* Breakpoints every 0.1 ns for 0.7 ns after each sae edge. Trapezoidal steps
+* of tens of ps through the extracted latches' regeneration sometimes end in
+* a Newton iterate that the kit's OSDI models turn to NaN, and ngspice
+* restarts a rejected step from that iterate, so the run stops with
+* 'timestep too small'. The breakpoints restart the step there at first order.
+vlatch0 latch0 0 pulse(0 1 4.8n 0.1n 0.1n 0.1n 10n)
+vlatch1 latch1 0 pulse(0 1 5.2n 0.1n 0.1n 0.1n 10n)
+
 * COLUMN ADDRESS
 * Code k sits on bitline k. The address changes in precharge, 1 ns before the edge.
 vca0 ca0_source 0 dc 0 pwl(0n 0 9n 0 9.1n {vdd} 19n {vdd} 19.1n 0 29n 0 29.1n {vdd} 39n {vdd} 39.1n 0 59n 0
@@ -168,13 +177,6 @@ vport2 rb2 0 dc 0 portnum 4 z0=1e9
 .save v(bd) v(rb0) v(rb1) v(rb2) v(bl0) v(bl1) v(bl2) v(bl3)
 .save v(bl4) v(rbl0) v(rbl1) v(rbl2) v(ibias) v(vclamp) v(vpb) v(xbias.vl)
 .save v(xbias.vt) v(xbias.vr) i(vld) i(vbias)
-
-* NUMERICAL DAMPING
-* 10 aF from every node to ground. Without it a levels run at ss_cold (sample
-* 25) stopped with 'timestep too small' 0.25 ns after sae, in the regeneration
-* of an extracted comparator; with it that run ends, and the levels and node
-* capacitances of sample 1 there move by at most 0.12 mV and 0.04 fF.
-.option cshunt=1e-17
 
 .control
 set num_threads=1

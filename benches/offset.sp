@@ -203,6 +203,12 @@ xbpre pre prein vdd 0 sg13g2_buf_1
 xbsae sae saein vdd 0 sg13g2_buf_2
 xbpd pd pdin vdd 0 sg13g2_buf_1
 
+* LATCH STEPS
+* Breakpoints every 0.1 ns for 0.7 ns after sae, against 'timestep too small'
+* in the latch's regeneration (the levels bench gives the reason)
+vlatch0 latch0 0 pulse(0 1 4.8n 0.1n 0.1n 0.1n 20n)
+vlatch1 latch1 0 pulse(0 1 5.2n 0.1n 0.1n 0.1n 20n)
+
 * INPUT NODES
 * Each input sees a node like bd: about 5 kOhm of cell and mux, and 100 fF.
 * The ammeters give the input admittance in ac.
@@ -235,10 +241,5 @@ xdummy vddcmp 0 dummydut cmpdummy
 * does not converge here, so the operating point goes straight to gmin stepping.
 .nodeset v(t)=0
 .options noopiter
-
-* NUMERICAL DAMPING
-* 10 aF from every node to ground, against 'timestep too small' in the
-* regeneration of the extracted comparators (the levels bench gives the case).
-.option cshunt=1e-17
 
 .end

@@ -471,9 +471,28 @@ Whole macro benches
   or the bench's mirror, which never happened in the run before the
   keepers and the extracted cells. The deck keeps plain trapezoidal
   integration, and the cause is still to be found.
+- Every one of these stops comes 0.1 to 0.25 ns after sae, while an
+  extracted latch regenerates. With ``set ngdebug`` ngspice reports the node
+  as NaN, and the node it names is only the first unknown of the deck.
+  ngspice restarts a rejected step from the last Newton iterate, and the
+  kit's OSDI models read their terminal voltages from that iterate, so once
+  an iterate has turned to NaN no shorter step can recover. A ninth of the
+  overdrive run of offset sample 20 at ff_hot, repeated with its input moved
+  in 2 uV steps, stopped in 18 of 40 runs with plain trapezoidal steps and in
+  none of 40 with breakpoints every 10, 20, 30, 60, 100 or 150 ps for 0.6 ns
+  after sae, which restart the step at first order. Levels sample 25 at
+  ss_cold, with ibias moved in 1 nA steps, stopped in 12 of 12 runs and in
+  none of 12 with breakpoints every 0.1 ns. A 10 aF shunt on every node
+  (ngspice's cshunt) finished sample 25 but stopped offset sample 20 at
+  ff_hot, so it was dropped. The levels and offset decks and the read and
+  wake stimulus now put breakpoints every 0.1 ns for 0.7 ns after each sae
+  edge, which adds 17 % time points to a levels run.
 - The same run took 501 CPU minutes (64 minutes on 8 cores), against 289
   in the run before. The read runs took 59.5 to 63.1 CPU minutes, the
   levels runs 53 s on average against 17.8 s, and the offset runs 18.6 s
   against 7.8 s. The levels and offset benches now carry the extracted
-  comparators (and the levels bench the extracted loads and the keepers);
-  which of these costs the time is not analysed yet.
+  comparators (and the levels bench the extracted loads and the keepers).
+  Side by side on one levels sample at ss_cold (four runs at a time), the
+  schematic comparators and loads took 29 s and the extracted ones 38 s.
+  The operating point's direct Newton fails, and gmin stepping takes 950 of
+  the run's 5600 iterations. The keepers' share was not measured.

@@ -256,9 +256,31 @@ proc stimulus::bit_changes {changes bit} {
     return $result
 }
 
+# Breakpoints every 0.1 ns for 0.7 ns after each falling clock edge, where sae
+# fires. Trapezoidal steps of tens of ps through the extracted latches'
+# regeneration sometimes end in a Newton iterate that the kit's OSDI models
+# turn to NaN, and ngspice restarts a rejected step from that iterate, so the
+# run stops with 'timestep too small'. The breakpoints restart the step there
+# at first order. The source drives nothing.
+proc stimulus::latch_steps {clock} {
+    set lines [list "vlatch latch 0 pwl("]
+    lappend lines "+ 0 0"
+    foreach {time value} $clock {
+        if {$value} {
+            continue
+        }
+        for {set step 0} {$step < 8} {incr step} {
+            lappend lines [format "+ %.3fn %d" [expr {$time + 0.1 * $step}] [expr {$step % 2}]]
+        }
+    }
+    lappend lines "+ )"
+    return [join $lines "\n"]
+}
+
 proc stimulus::sources {clock pd reads initial_address stop_ns} {
     set lines {}
     lappend lines [pwl vclk_source clk_source 0 $clock]
+    lappend lines [latch_steps $clock]
     lappend lines [pwl vpd_source pd_source 1 $pd]
     set changes [address_changes $reads]
     for {set bit 0} {$bit < 8} {incr bit} {

@@ -66,6 +66,50 @@ test stimulus-timing "reads start at 60 ns, one a cycle, and end at 52 % duty" -
     list [lindex $rows 0 1] [lindex $rows 1 1] [lindex $rows end 2] [lindex $rows 0 2]
 } -result {60.0 70.0 0.52 0.48}
 
+proc pwl_times {text name} {
+    set times {}
+    set inside 0
+    foreach line [split $text "\n"] {
+        if {[string match "$name *" $line]} {
+            set inside 1
+            continue
+        }
+        if {$inside && $line eq "+ )"} {
+            break
+        }
+        if {$inside} {
+            lappend times [string trimright [lindex $line 1] n]
+        }
+    }
+    return $times
+}
+
+test stimulus-latch-steps "eight breakpoints 0.1 ns apart follow each falling clock edge" -body {
+    lassign [stimulus_run $pattern] code output folder
+    set text [read_text [file join $folder read_stimulus.spice]]
+    set falls {}
+    set index 0
+    foreach {start end} [lrange [pwl_times $text vclk_source] 1 end] {
+        if {$index % 2 == 1} {
+            lappend falls [expr {($start + $end) / 2}]
+        }
+        incr index
+    }
+    set steps [lrange [pwl_times $text vlatch] 1 end]
+    set wrong 0
+    set position 0
+    foreach fall $falls {
+        for {set step 0} {$step < 8} {incr step} {
+            set found [lindex $steps $position]
+            if {$found eq "" || abs($found - ($fall + 0.1 * $step)) > 1e-6} {
+                incr wrong
+            }
+            incr position
+        }
+    }
+    list $code [llength $falls] [expr {[llength $steps] - 8 * [llength $falls]}] $wrong [lindex $steps 0]
+} -result {0 284 0 0 14.800}
+
 test stimulus-wake "after power-down the first read is code 3 in a new column of another group" -body {
     lassign [stimulus_run $pattern] code output folder
     set values [read_text [file join $folder wake_expect.txt]]
