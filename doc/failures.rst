@@ -69,6 +69,78 @@ Cells, loads and bias
   first read. The change was dropped. A working kick needs a vclamp
   source of low impedance (or a boost that stops at the target) and a
   kick current that does not follow vclamp, so level_floor stays open.
+- pg, not the decap, set the wake-up. M47's boost pulled pg to 0.27 V
+  against its 0.51 V at ss_cold (wake bench), so M7 ran at several times
+  its 5 uA through the kick, and pg then recovered with a time constant of
+  7 to 13 ns. At the first read edge pg was still 6.6 mV low at ss_cold
+  and 12 mV low at ff_hot, and vclamp peaked at 1.004 V at ff_hot. Since
+  vclamp moves by 0.4 V for a doubling of the branch current, a few mV on
+  vclamp need pg within about 0.3 mV. The figures below without a bench
+  name come from a scratch bench of the bias, its four loads and cells,
+  released at 10.3 ns with rdy at 50 ns, compared with the same run at
+  700 ns. There the old bias left vclamp and vpb at -68 and +256 mV at
+  ss_cold and +123 and -128 mV at ff_hot at the rdy edge.
+- A comparator that stopped M47 once a 2u/2u PMOS on pg outran a
+  0.5u/2u NMOS on nd took about 3 ns to switch while pg fell at 50 mV/ns.
+  pg landed 120 mV low at ff_hot and 50 mV high at ss_cold. A second
+  diode beside M5 during the kick, at M5's density for M47's 40 uA, lands
+  pg 3 to 12 mV above its value, but a switch in its source dipped pg by
+  20 mV when the kick ended. A transmission gate at its drain halves the
+  dip. With
+  no excess in M7 the decap then charged at 5 uA, and vclamp was 509 mV
+  low at the rdy edge at ss_cold. The same diode after the kick only, at
+  L = 2 um, put 0.5 pF more on pg and left vclamp 269 mV low.
+- vclamp therefore gets a follower during the wake count. M7 and M8 form a
+  reference node of their own, and a switch joins it to vclamp only after
+  rdy. A Miller follower (5T stage, 16u/0.13u push) first had to slew its
+  output 0.5 V from vdd, so vclamp started to rise 25 ns after the
+  release at ss_cold and was 496 mV low at the rdy edge. With 74 fF it
+  rang at ff_hot. A single-stage follower with mirrored push and pull of
+  eight each held vclamp 49 mV under the reference at ss_cold and 22 mV
+  at ff_hot, because the push PMOS has 0.12 V below vdd at ss_cold and
+  the pull runs at a higher drain voltage than its diode. Twelve on the
+  push gives -11 and +4 mV. While vclamp slewed, the pair's gate coupled
+  the reference up and vclamp overshot by 69 mV at tt. 20 fF from vclamp
+  to the push gate during the wake count bring that to 30 mV. The
+  unswitched push and pull leaked enough at ff_hot to move the settled
+  vclamp by 9 mV; series switches fixed it.
+- With vclamp held at its value during the kick, the four-cell kick diode
+  put vpb 88 mV low at ss_cold, from the cells' drains at V_L rather than
+  at code3's level. Two cells leave +10 mV at ss_cold and +11 mV at
+  ff_hot, and the diode now runs through the whole wake count beside the
+  servo. Turning its sink, gate and supply off together stepped vpb by
+  -95 mV at ss_cold, since M30 still sank while the gate was open. The
+  sink now stops first, the gate 0.1 to 0.2 ns later and the supply 0.3
+  to 0.4 ns after the sink, which leaves a step of about -10 mV.
+- With the kick diode let go at rdy, the bias settled by the first read
+  edge at every corner of the wake bench (vclamp -15 to +5 mV from its
+  static value, vpb -12 to +19 mV from the loop bench's operating point),
+  but wake_gap fell by 0.4 to 3 mV at every corner (9.8 mV at fs_cold
+  against 11.6 mV), and level_floor in a read deck cut after the first 12
+  reads fell from 0.040 to 0.036 V at tt. When the loads switch on at the
+  first read after the long precharge their channel charge lifts vpb by
+  0.14 to 0.19 V (0.377 to 0.52 V at ss_cold within 5 ns), which the old
+  low vpb had partly offset. The references then start at a third of their
+  levels and take over 120 ns to recover, in the old bias as in the new.
+  The kick diode now holds vpb for 1.8 to 2.6 ns into the first read,
+  from rdy through six delay gates, past the loads' turn-on. wake_gap is
+  then 22.2, 21.1, 27.9, 31.0 and 17.9 mV at tt, ss_cold, ff_hot, sf_hot
+  and fs_cold (15.3, 13.4, 24.1, 25.3 and 11.6 mV before). The same
+  12-read deck gives level_floor 0.071, 0.066 and
+  0.075 V at tt, fs_cold and ff_hot (0.040, 0.035 and 0.054 V before) and
+  a highest bitline of 0.63, 0.67 and 0.73 V (0.68, 0.72 and 0.87 V
+  before). The diode is too soft to hold the step, which still lifts vpb
+  by 80 to 126 mV at ff_hot, so the references start the first read at
+  about half their levels and level_floor stays open.
+- In power-down the bias now draws 0.42 uA at ff_hot against 0.26 uA,
+  0.11 uA of it in the delay gates, for 1.75 uA in all (wake bench).
+  vclamp still overshoots its static value by 18 to 65 mV (ff_hot) near
+  the end of the kick, when M47 lets go of pg, and is back within 20 mV
+  by the first read edge.
+- The wake bench takes its settled vpb at 66 ns, after two reads, when
+  the loads' steps have pumped it to 0.55 V at ss_cold against 0.370 V in
+  the loop bench. vpb_wake_error_mv therefore measures the step as much as
+  the bias.
 - A PMOS-input servo amplifier cannot work at the new target near 0.1 V,
   because its pair's drains sit above its sources. Two PMOS followers now
   lift the replica node and the target into the range of an NMOS pair.

@@ -86,9 +86,12 @@ schematic comparator and load, and 23.6 mV with the extracted comparator
 and load before the keepers.
 
 level_floor and part of bitline_limit come from the first reads after the
-wake count, while vpb is still 0.2 to 0.3 V off its settled value, because
-vclamp settles only about 40 ns after release. Settled reads keep code 0
-above 0.10 V at every corner. The rest of bitline_limit is the rising local
+wake count. The bias itself now settles within the count, with vclamp and
+vpb within 20 mV of their static values at the first read edge (wake
+bench). When the loads switch on after the long precharge, however, their
+channel charge lifts vpb by about 0.1 V, and the references take over
+100 ns to reach their levels. Settled reads keep code 0 above 0.10 V at
+every corner. The rest of bitline_limit is the rising local
 wordline, which lifts the unselected bitlines of its group above V_L.
 
 ## Commands
