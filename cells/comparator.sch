@@ -87,12 +87,12 @@ C {lab_pin.sym} 520 30 0 1 {name=l50 lab=op}
 C {lab_pin.sym} 520 90 0 1 {name=l51 lab=vss}
 T {rppd 0.5u x 4 x 20u: matches R2} 610 50 0 0 0.2 0.2 {}
 T {STRONGARM LATCH} 1200 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -560 0 0 {name=M8 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -560 0 0 {name=M8 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -590 0 1 {name=l201 lab=vdd}
 C {lab_pin.sym} 1320 -530 0 1 {name=l202 lab=la}
 C {lab_pin.sym} 1280 -560 0 0 {name=l203 lab=saeb}
 C {lab_pin.sym} 1320 -560 0 1 {name=l204 lab=vdd}
-T {W=4u: first-stage tail, sized with its 8 um pair} 1390 -570 0 0 0.2 0.2 {}
+T {W=8u: first-stage tail, wide so that la, ps and pr rise sooner. 12 um with an inv_4 was faster but cost 9 uW at tt} 1390 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -440 0 0 {name=M9 l=0.2u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -470 0 1 {name=l205 lab=la}
 C {lab_pin.sym} 1320 -410 0 1 {name=l206 lab=ps}
@@ -174,10 +174,10 @@ C {lab_pin.sym} 2260 -380 0 1 {name=l255 lab=t}
 T {nand2_1: t into the decoder gates, tb on the input next to the output for a fast fall. Its inputs match those of x8, so outs and outr carry equal loads} 2300 -390 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nand3_1.sym} 2200 -260 0 0 {name=x8 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 2140 -300 0 0 {name=l256 lab=outs}
-C {lab_pin.sym} 2140 -260 0 0 {name=l257 lab=t}
-C {lab_pin.sym} 2140 -220 0 0 {name=l258 lab=pdb}
+C {lab_pin.sym} 2140 -260 0 0 {name=l257 lab=pdb}
+C {lab_pin.sym} 2140 -220 0 0 {name=l258 lab=t}
 C {lab_pin.sym} 2260 -260 0 1 {name=l259 lab=tb}
-T {nand3_1: pd clears t} 2300 -270 0 0 0.2 0.2 {}
+T {nand3_1: pd clears t. pdb and t take the inputs whose vias go down, so outs keeps its via up} 2300 -270 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 2200 -140 0 0 {name=x9 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 2140 -160 0 0 {name=l260 lab=outs}
 C {lab_pin.sym} 2140 -120 0 0 {name=l261 lab=outr}

@@ -280,6 +280,60 @@ Comparator
   unchanged. Half the tail current with twice the load resistance would
   keep the gain, but its output pole would move to about 4 ns, as long as
   the window from pre to sae, so it was not taken.
+- The drawn latch put outs on a track under the latch row, because the
+  via of its nand3 input stood under the output via, and both latch
+  outputs in the outer slots of their bands, so the spine of outs ran
+  42 um and that of outr 33 um. With those inputs kept up and the latch
+  outputs next to their rows, outs and outr carry 15.3 and 15.2 fF of
+  wiring (19.1 and 20.0 fF before). decision_time at ss_cold (extracted,
+  decision bench) only went from 0.681 to 0.675 ns, because the old
+  layout's extra 1 fF on outr had sped the slow fall of t, and equal
+  loads take that back. Track orders that left outr 1.2 fF heavier gave
+  0.594 ns, but a mean trip point of +7.6 mV at ff_hot (offset bench,
+  extracted, 30 samples), so the balanced orders stay.
+- A first-stage tail of 12 um (4 um before) with an inv_4 on sae brought
+  ps and pr to half supply 0.18 ns after sae at ss_cold (0.22 ns), and
+  decision_time to 0.644 ns at ss_cold and 0.519 ns at sf_hot (0.675 and
+  0.551 ns with the 4 um tail on the same layout), with offset sigma
+  2.32 mV at ff_hot and 2.68 mV at ss_cold and means of -0.3 mV (offset
+  bench, extracted, 30 samples). In a shortened read deck (the first 8
+  reads and the 22 of the 52 % duty tail) the comparators and outputs
+  then drew 134.5 uW at tt against 125.4 uW, for 0.021 ns less access,
+  so the tail is now 8 um with the inv_2. That gives 0.657 ns at ss_cold
+  and 0.534 ns at sf_hot, offset sigma 2.35 mV at ff_hot and 2.45 mV at
+  ss_cold with means of -0.3 and +0.3 mV, and 128.0 uW at tt.
+  The rest of the decision is the SR latch and its load. At ss_cold
+  (12 um tail) outs and outr cross half supply 0.28 ns after sae, and t
+  follows 0.21 ns later when it rises and 0.36 ns later when it falls.
+- With the balanced latch layout and the 8 um tail, access in the same
+  shortened read deck is 6.114 ns at sf_hot (6.147 ns before), 6.391 ns
+  at ss_cold (6.417 ns, from the first 20 reads, where the earlier run
+  stopped with 'timestep too small') and 5.924 ns at tt (5.949 ns). sae
+  to done is 0.625, 0.860 and 0.495 ns (0.648, 0.897 and 0.525 ns), and
+  the decoder adds 0.25 to 0.33 ns, so access stays over 6 ns at sf_hot
+  and ss_cold.
+- A nand2_2 for t, with an inv_1 on outs as the matching load, made the
+  rise of t faster (0.461 against 0.494 ns at ss_cold, extracted) but
+  its fall slower (0.658 against 0.644 ns), because the larger input
+  slows tb and the extra cell's track left outs 1 fF heavier. It was
+  dropped.
+- saeb from one inv_2 in the read channel, in place of the buffer there
+  and an inverter in each comparator, saves two gates on sae but not
+  time. From the clock to t at ss_cold it took 0.817 ns against 0.820 ns
+  (a deck of three extracted comparators on one saeb), and 0.830 ns with
+  an inv_4, because one inverter on about 50 fF gives the latch tails a
+  slower edge. It was dropped.
+- The complement of t from the SR latch (tb, the nand3 output) does not
+  shorten the decoder. tb rises one gate after outs, but falls two gates
+  after outr through the nand3's stack of three, 0.85 ns after sae at
+  ss_cold into the decoder's gates (decision bench, extracted). In a
+  deck of two comparators and the decoder at ss_cold (schematic
+  comparators), d0 and d1 settle at worst 0.81 ns after sae with the
+  present decoder, 0.91 to 0.95 ns with tb in place of the inverter on
+  t1, 0.79 to 0.81 ns for d1 alone with an inv_2 on tb, and 0.90 ns with
+  d0 from an o21ai on tb0, t1 and tb2. A buf_4 for d1 (0.82 ns) and an
+  inv_2 and inv_4 in place of the buf_2 and inv_1 (0.85 ns) gained
+  nothing either, so the decoder is unchanged.
 
 Row decoder and column mux
 --------------------------

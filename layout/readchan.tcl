@@ -387,6 +387,20 @@ proc kit_item {name cell nets} {
             lappend pins [list $output $port $net]
         }
     }
+    # An output rect over an input on a net of keep_up is taken last, so
+    # that input keeps its via up.
+    global keep_up
+    set kept_xs {}
+    foreach pin $pins {
+        lassign $pin output port net
+        if {!$output && $net in $keep_up} {
+            foreach rect [dict get $lef $cell rects $port] {
+                lassign $rect x1 y1 x2 y2
+                lappend kept_xs [expr {($x1 + $x2) / 2}]
+            }
+        }
+    }
+
     set terminals {}
     set output_xs {}
     foreach pin [lsort -decreasing -index 0 $pins] {
@@ -400,6 +414,11 @@ proc kit_item {name cell nets} {
                 continue
             }
             set key [expr {$output ? $y2 * 10 + $size : $size}]
+            foreach kept $kept_xs {
+                if {$output && abs($kept - ($x1 + $x2) / 2) < 0.45} {
+                    set key [expr {$key - 100}]
+                }
+            }
             if {$key > $best_key + 1e-6} {
                 set best $rect
                 set best_key $key
@@ -460,15 +479,33 @@ proc mirror_pairs {nets} {
     return [concat $others $first $second]
 }
 
+proc inner_first {nets inner} {
+    set first {}
+    foreach net $inner {
+        if {$net in $nets} {
+            lappend first $net
+        }
+    }
+    set rest {}
+    foreach net $nets {
+        if {$net ni $inner} {
+            lappend rest $net
+        }
+    }
+    return [concat $first $rest]
+}
+
 # ROWS
 set terminals {}
+set keep_up {}
 set row_top 0.0
 set x_right 0.0
 set rails {}
 
 # Items are placed left to right from x = 0, and the row is lifted over the
-# last one with room for its bands of tracks.
-proc place_row {row items {gap 0.4} {well ""}} {
+# last one with room for its bands of tracks. Nets named in inner take the
+# tracks next to the row.
+proc place_row {row items {gap 0.4} {well ""} {inner {}}} {
     global terminals row_top x_right band_gap track_pitch
 
     set low 1e9
@@ -486,8 +523,8 @@ proc place_row {row items {gap 0.4} {well ""}} {
             if {$direction eq "up" && $net ni $up} {lappend up $net}
         }
     }
-    set down [mirror_pairs $down]
-    set up [mirror_pairs $up]
+    set down [inner_first [mirror_pairs $down] $inner]
+    set up [inner_first [mirror_pairs $up] $inner]
     set base [expr {$row_top + $band_gap + [llength $down] * $track_pitch + 0.6 - $low}]
 
     set cursor 0.0
@@ -881,14 +918,21 @@ proc logic_row {row names} {
     return $placed
 }
 set control_row [logic_row control {X4 X3 X2 X1}]
-set latch_row [logic_row latch {X7 X8 X9}]
 
-# Each side of the latch mirrors the other about the middle of its pair
+# outs and outr keep their vias up, so neither needs a track under the latch row
+set keep_up {outs outr}
+set latch_row [logic_row latch {X7 X8 X9}]
+set keep_up {}
+
+# Each side of the latch mirrors the other about the middle of its pair.
+# outs and outr take the tracks next to their rows, in the orders that
+# leave them within 0.2 fF of each other after extraction, because a
+# difference of 1.2 fF moved the mean trip point by 6 mV at ff_hot.
 set nmos_row [place_row nmos [list [mos XM15] [mos XM19] [mos XM13] [mos XM14] [mos XM20] [mos XM16] \
-    [tap_item vss_tap p vss]]]
+    [tap_item vss_tap p vss]] 0.4 "" {ns nr outs outr}]
 
 set pmos_row [place_row pmos [list [tap_item vdd_tap_left n vdd] [mos XM17] [mos XM11] [mos XM12] [mos XM18] {*}[pair XM9 XM10 vdd] \
-    [mos XM8] [tap_item vdd_tap_right n vdd]] 0.4 nwell]
+    [mos XM8] [tap_item vdd_tap_right n vdd]] 0.4 nwell {la outr outs}]
 
 set tail_row [place_row tail [list [tap_item tail_tap_left n vdd] [mos XM4] [mos XM5] [mos XM1] [mos XM3] [tap_item tail_tap_right n vdd]] 0.4 nwell]
 
