@@ -106,11 +106,13 @@ check: all test
 	$(MAKE) --no-print-directory bench-cpu; \
 	exit $$status
 
-# ngspice's total analysis time of each run in the last signoff run, summed by bench
+# ngspice's total analysis time of each run in the last signoff run, summed by
+# bench. This ngspice build takes it from the wall clock, so it is CPU time only
+# while every run has a core of its own.
 BENCHES := read wake levels offset loop
 
 bench-cpu:
-	@echo "analysis CPU minutes by bench:"; \
+	@echo "analysis minutes by bench (wall clock of each run):"; \
 	for bench in $(BENCHES); do \
 	    awk -v bench=$$bench '/^Total analysis time/ {last[FILENAME] = $$NF} \
 	        END {for (run in last) {sum += last[run]; count++} \

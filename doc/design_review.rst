@@ -269,13 +269,11 @@ Findings
      - At the first read after release vpb was still 37 to 87 mV off its
        settled value.
      - moderate
-     - Open: during the wake count a follower drives vclamp from a
-       reference branch of its own, a second diode keeps pg near its value
-       through the kick, and the kick diode holds vpb until just after the
-       loads of the first read switch on. vclamp and vpb are within 20 mV
-       of their static values at the first read edge, and the first read
-       keeps 17.9 to 31.0 mV of margin. The loads' channel charge still
-       lifts vpb by about 0.1 V in that read (design failures, bias).
+     - Open: the kick now reaches vpb through a transmission gate, but vpb
+       is 216 to 317 mV off at the first read, which then keeps only 4.8
+       to 8.6 mV of margin. vclamp charges its 0.5 pF decap only once nd
+       has risen and settles about 40 ns after release, and the servo,
+       starved while it is low, pulls vpb down (design failures, bias).
      - wake bench ``vpb_wake_error_mv`` and ``wake_gap_mv`` at every corner
 
 Not taken

@@ -141,6 +141,16 @@ Cells, loads and bias
   the loads' steps have pumped it to 0.55 V at ss_cold against 0.370 V in
   the loop bench. vpb_wake_error_mv therefore measures the step as much as
   the bias.
+- That bias (reference branch with its follower, the second diode on pg
+  and the kick diode held into the first read) was taken out again. It
+  made the read bench 12.5 % slower (a deck of the first 33 cycles at
+  ss_cold took 532 s against 473 s without it), and in the CI run of
+  683ee54, with the latch breakpoints as well, four of the five read runs
+  passed signoff's 90-minute limit and gave no figures. The only one that
+  finished, ff_hot, read with no errors, an access of 5.71 ns and a lowest
+  data level of 0.075 V. The macro keeps the bias of the run before until
+  the read bench is shorter, so the wake figures and level_floor are those
+  of the old bias.
 - A PMOS-input servo amplifier cannot work at the new target near 0.1 V,
   because its pair's drains sit above its sources. Two PMOS followers now
   lift the replica node and the target into the range of an NMOS pair.
@@ -622,3 +632,9 @@ Whole macro benches
   schematic comparators and loads took 29 s and the extracted ones 38 s.
   The operating point's direct Newton fails, and gmin stepping takes 950 of
   the run's 5600 iterations. The keepers' share was not measured.
+- The bench times that ``make check`` prints are ngspice's total analysis
+  time, which this build takes from the wall clock. A short offset run at
+  nice 19 on a loaded machine reported 15.5 s for 1.95 s of user time.
+  They stand for CPU time only while every run has a core of its own, as
+  in the CI runs on 8 cores, and overstate it when other work shares the
+  machine. The CPU time of the whole of ``.ci/run`` comes from the shell.
