@@ -146,7 +146,7 @@ Cells, loads and bias
   made the read bench 12.5 % slower (a deck of the first 33 cycles at
   ss_cold took 532 s against 473 s without it), and in the CI run of
   683ee54, with the latch breakpoints as well, four of the five read runs
-  passed signoff's 90-minute limit and gave no figures. The only one that
+  ran past signoff's 90-minute limit and gave no figures. The only one that
   finished, ff_hot, read with no errors, an access of 5.71 ns and a lowest
   data level of 0.075 V. The macro keeps the bias of the run before until
   the read bench is shorter, so the wake figures and level_floor are those

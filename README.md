@@ -45,7 +45,7 @@ The figures below come from three runs, each named in the table. The CI
 run of `.ci/run` on a clean clone of commit 683ee54 gave `levels` and
 `offset` with 30 mismatch samples at every corner, `loop` at every corner
 and the drawn cells' own configurations. In that run four of the five read
-runs passed signoff's 90-minute limit, with a wake-up bias that has since
+runs ran past signoff's 90-minute limit, with a wake-up bias that has since
 been taken out again (design failures), so the read and wake figures come
 from the CI run of dc1da2b at tt, ff_hot, sf_hot and fs_cold and from
 `signoff sim signoff/fogquad.toml read --corner ss_cold` at commit da00937.
