@@ -109,7 +109,7 @@ check: all test
 # ngspice's total analysis time of each run in the last signoff run, summed by
 # bench. This ngspice build takes it from the wall clock, so it is CPU time only
 # while every run has a core of its own.
-BENCHES := read wake levels offset loop
+BENCHES := read wake release levels offset loop
 
 bench-cpu:
 	@echo "analysis minutes by bench (wall clock of each run):"; \

@@ -1,4 +1,4 @@
-fogquad wake bench: power-down with the clock stopped, then release and a first read
+fogquad wake bench: release from power-down late in a cycle, eight reads, then power-down with the clock stopped
 
 .include $ROOT/build/seq/fogquad_seq.spice
 .include $ROOT/build/spice/array.spice
@@ -20,33 +20,17 @@ set num_threads=1
 * here and halves the run time against the sign-off setting of 1e-4.
 option reltol=1e-3
 
-* FIRST READ AFTER THE WAKE COUNT
-* The run ends 9.8 ns after the first read's edge, past the sample at 9.5 ns.
-* Only when that read is not plainly a code 3 with rdy is the bench run again
-* through the second read, on which the measurement then falls back.
+* RELEASE, READS AND POWER-DOWN
 * A print step of 5 ns lets the power-down stretch take longer steps, which
 * saves 8 % of the iterations and moves the power-down current by 0.4 %.
-let read_end = read_edge_ns*1n + 9.8n
-tran 5n $&read_end
-let settle_from = read_edge_ns*1n + 9n
-let high = 0.75*vdd_value
-let rdy_min = 0
-let d0_min = 0
-let d1_min = 0
-meas tran rdy_min min v(rdy) from=$&settle_from to=$&read_end
-meas tran d0_min min v(d0) from=$&settle_from to=$&read_end
-meas tran d1_min min v(d1) from=$&settle_from to=$&read_end
-if rdy_min < high or d0_min < high or d1_min < high
-  tran 5n $&t_stop
-end
+tran 5n $&t_stop
 
 * POWER-DOWN CURRENT
-* The clock stops one cycle after pd. The current still falls long after
-* that (at tt it averages 70 nA from 60 to 110 ns after the stop and 47 nA
-* from 610 to 710 ns), so the window keeps its place from 60 ns after the
-* stop to the restart.
+* The current still falls long after the stop (at tt it averages 70 nA from
+* 60 to 110 ns after the stop and 47 nA from 610 to 710 ns), so the window
+* keeps its place from 60 ns after the stop to the end of the run.
 let pd_from = stop_ns*1n + 60n
-let pd_to = restart_ns*1n - 5n
+let pd_to = t_stop
 let i_total = i(vwl) + i(vld) + i(vbias) + i(vcmp) + i(vlog)
 meas tran i_pd_supply avg i_total from=$&pd_from to=$&pd_to
 meas tran i_pd_pin avg i(vib) from=$&pd_from to=$&pd_to
@@ -56,16 +40,14 @@ meas tran i_pd_bias avg i(vbias) from=$&pd_from to=$&pd_to
 meas tran i_pd_cmp avg i(vcmp) from=$&pd_from to=$&pd_to
 meas tran i_pd_log avg i(vlog) from=$&pd_from to=$&pd_to
 
-* BIAS WHILE READING AND AFTER THE WAKE COUNT
+* BIAS WHILE READING
 let active = assert_ns*1n - 1n
 meas tran v_ibias find v(ibias) at=$&active
 meas tran vclamp find v(xdut.vclamp) at=$&active
 meas tran vpb find v(xdut.vpb) at=$&active
-let woken = read_edge_ns*1n
-meas tran vpb_woken find v(xdut.vpb) at=$&woken
-meas tran vclamp_woken find v(xdut.vclamp) at=$&woken
 
 echo "vdd = $&vdd_value" > wake_values.txt
+echo "release_ns = $&release_ns" >> wake_values.txt
 echo "i_pd_supply = $&i_pd_supply" >> wake_values.txt
 echo "i_pd_pin = $&i_pd_pin" >> wake_values.txt
 echo "i_pd_wl = $&i_pd_wl" >> wake_values.txt
@@ -76,8 +58,6 @@ echo "i_pd_log = $&i_pd_log" >> wake_values.txt
 echo "v_ibias = $&v_ibias" >> wake_values.txt
 echo "vclamp = $&vclamp" >> wake_values.txt
 echo "vpb = $&vpb" >> wake_values.txt
-echo "vpb_woken = $&vpb_woken" >> wake_values.txt
-echo "vclamp_woken = $&vclamp_woken" >> wake_values.txt
 
 set wr_singlescale
 set wr_vecnames

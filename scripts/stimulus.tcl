@@ -206,8 +206,17 @@ proc stimulus::level {bit} {
     return [expr {$bit ? "{vdd}" : "0"}]
 }
 
+proc stimulus::point {time shift} {
+    if {[string is double -strict $time]} {
+        return [format %.3fn [expr {$time + $shift}]]
+    }
+    return [format "{(%s%+.3f)*1e-9}" $time $shift]
+}
+
 # A PWL source that holds its level and moves with a full edge at each change.
 # changes is a list of time (ns, 50 % point) and new value, in time order.
+# A time may also be an expression of deck parameters in ns, which the deck
+# evaluates, so the caller must keep the order for every value it allows.
 proc stimulus::pwl {name node initial changes} {
     variable edge_ns
     set half [expr {$edge_ns / 2}]
@@ -217,8 +226,8 @@ proc stimulus::pwl {name node initial changes} {
         if {$next == $value} {
             continue
         }
-        lappend points [format %.3fn [expr {$time - $half}]] [level $value]
-        lappend points [format %.3fn [expr {$time + $half}]] [level $next]
+        lappend points [point $time -$half] [level $value]
+        lappend points [point $time $half] [level $next]
         set value $next
     }
     set lines [list "$name $node 0 pwl("]
@@ -350,78 +359,102 @@ proc stimulus::read_bench {words source folder} {
 }
 
 # WAKE BENCH
-# Two reads, power-down with the clock stopped one cycle later, a restart of
-# the clock and a release just after its first edge. The first read after
-# the wake count is a code 3 word in a column not read before.
-proc stimulus::wake_bench {words source folder} {
-    variable period_ns
-    variable columns
-    variable duty_tail
-
-    # The operating point is already powered down, so the first release comes
-    # after edge 1 rather than the read bench's edge 2. The restart keeps its
-    # distance from the stop, because the power-down current still falls there.
-    set release_edge 1
-    set first_edge [expr {$release_edge + 4}]
-    set before [list 0 1]
-    set stop_edge [expr {$first_edge + [llength $before]}]
-    set restart_edge 29
-    set wake_edge [expr {$restart_edge + 4}]
-
-    set columns_before [lmap word $before {expr {$word % $columns}}]
-    set after ""
+# The lowest word of a code that no read has taken yet. Contents short of
+# that code give a word already read, or any word when they lack the code.
+proc stimulus::unused_word {words code used} {
+    set taken ""
     for {set address 0} {$address < [llength $words]} {incr address} {
-        if {[expr {$address % $columns}] in $columns_before
-                || [relation $address [lindex $before end]] ne "across"} {
+        if {[lindex $words $address] != $code} {
             continue
         }
-        if {$after eq "" || [lindex $words $address] > [lindex $words $after]} {
-            set after $address
+        if {$address ni $used} {
+            return $address
+        }
+        if {$taken eq ""} {
+            set taken $address
         }
     }
-    if {[lindex $words $after] != 3} {
-        gap "no code 3 word outside the columns read before power-down"
+    if {$taken ne ""} {
+        gap "too few words of code $code for the wake reads"
+        return $taken
     }
+    gap "no word of code $code for the wake reads"
+    for {set address 0} {$address < [llength $words]} {incr address} {
+        if {$address ni $used} {
+            return $address
+        }
+    }
+    return 0
+}
 
-    set cycles {}
-    for {set edge 1} {$edge <= $stop_edge} {incr edge} {
-        lappend cycles [expr {$edge * $period_ns}] $duty_tail
+# The operating point is powered down with the clock low. pd falls
+# release_offset ns after edge 1 (a deck parameter), so rdy rises at edge 5.
+# The eight reads from there run through codes 1 2 0 3 twice, so that each
+# one moves d0 or d1. Every edge carries a read of that cycle of codes, and a
+# spare read follows the eighth, so the stimulus still holds when rdy rises
+# an edge early or late.
+proc stimulus::wake_bench {words source folder} {
+    variable period_ns
+    variable duty_main
+
+    set release_edge 1
+    set ready_edge [expr {$release_edge + 4}]
+    set judged 8
+    set last_edge [expr {$ready_edge + $judged}]
+    set stop_edge [expr {$last_edge + 1}]
+    set cycle {1 2 0 3}
+
+    # ADDRESSES
+    # The judged reads and the spare take the lowest words of their codes
+    set used {}
+    set addresses [dict create]
+    set edges {}
+    for {set edge $ready_edge} {$edge <= $last_edge} {incr edge} {
+        lappend edges $edge
     }
-    for {set edge $restart_edge} {$edge <= $wake_edge + 1} {incr edge} {
-        lappend cycles [expr {$edge * $period_ns}] $duty_tail
+    for {set edge 1} {$edge < $ready_edge} {incr edge} {
+        lappend edges $edge
     }
-    set assert_ns [expr {($first_edge + [llength $before]) * $period_ns - 3.0}]
-    set release_ns [expr {$restart_edge * $period_ns + 0.3}]
-    set pd [list [expr {$release_edge * $period_ns + 0.3}] 0 $assert_ns 1 $release_ns 0]
+    foreach edge $edges {
+        set code [lindex $cycle [expr {($edge - $ready_edge) % [llength $cycle]}]]
+        set address [unused_word $words $code $used]
+        lappend used $address
+        dict set addresses $edge $address
+    }
 
     set reads {}
-    set index 0
-    foreach address $before {
-        lappend reads [expr {($first_edge + $index) * $period_ns}] $address
-        incr index
+    set expect [list "read edge_ns address code"]
+    for {set edge 1} {$edge <= $last_edge} {incr edge} {
+        set address [dict get $addresses $edge]
+        lappend reads [expr {$edge * $period_ns}] $address
+        lappend expect "$edge [expr {$edge * $period_ns}] $address [lindex $words $address]"
     }
-    lappend reads [expr {$wake_edge * $period_ns}] $after
-    lappend reads [expr {($wake_edge + 1) * $period_ns}] $after
 
-    set values [list \
-        "assert_ns = $assert_ns" \
-        "stop_ns = [expr {$stop_edge * $period_ns + $duty_tail * $period_ns}]" \
-        "restart_ns = [expr {$restart_edge * $period_ns}]" \
-        "release_ns = $release_ns" \
-        "read_edge_ns = [expr {$wake_edge * $period_ns}]" \
-        "address = $after" \
-        "code = [lindex $words $after]"]
-
-    set times {}
-    foreach line [lrange $values 0 4] {
-        lassign $line name _ value
-        lappend times ".csparam $name = $value"
+    # CLOCK AND PD
+    # pd is asserted after the spare read's sample, 0.2 ns before the last
+    # clock edge, and the clock stops after that edge. The run ends 210 ns
+    # after the stop, so that the deck can average the power-down current
+    # over 150 ns from 60 ns after the stop.
+    set cycles {}
+    for {set edge 1} {$edge <= $stop_edge} {incr edge} {
+        lappend cycles [expr {$edge * $period_ns}] $duty_main
     }
+    set release [format "%.1f+release_offset" [expr {$release_edge * $period_ns}]]
+    set assert_ns [expr {$last_edge * $period_ns + 9.8}]
+    set stop_ns [expr {$stop_edge * $period_ns + $duty_main * $period_ns}]
+    set pd [list $release 0 $assert_ns 1]
+
+    set times [list \
+        ".param release_offset = 8.0" \
+        ".csparam release_ns = {$release}" \
+        ".csparam assert_ns = $assert_ns" \
+        ".csparam stop_ns = $stop_ns" \
+        ".csparam reads_end_ns = [expr {$last_edge * $period_ns + 9.6}]"]
 
     set header "* Wake bench inputs, generated by scripts/stimulus.tcl from $source"
     write_file [file join $folder wake_stimulus.spice] $header \
-        [sources [clock_changes $cycles] $pd $reads [lindex $before 0] [expr {($wake_edge + 2) * $period_ns}]]\n[join $times "\n"]
-    write_file [file join $folder wake_expect.txt] [join $values "\n"] ""
+        [sources [clock_changes $cycles] $pd $reads [dict get $addresses 1] [expr {$stop_ns + 210.0}]]\n[join $times "\n"]
+    write_file [file join $folder wake_expect.txt] [join $expect "\n"] ""
 }
 
 # Any valid contents give both benches. The qualification pattern must

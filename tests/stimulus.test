@@ -110,24 +110,82 @@ test stimulus-latch-steps "eight breakpoints 0.1 ns apart follow each falling cl
     list $code [llength $falls] [expr {[llength $steps] - 8 * [llength $falls]}] $wrong [lindex $steps 0]
 } -result {0 284 0 0 14.800}
 
-test stimulus-wake "after power-down the first read is code 3 in a new column of another group" -body {
-    lassign [stimulus_run $pattern] code output folder
-    set values [read_text [file join $folder wake_expect.txt]]
-    regexp {address = (\d+)} $values -> address
-    regexp {code = (\d+)} $values -> value
-    regexp {release_ns = (\S+)} $values -> release
-    regexp {read_edge_ns = (\S+)} $values -> edge
-    list $value [expr {$address % 16 > 1}] [relation 1 $address] [format %.1f [expr {$edge - $release}]]
-} -result {3 1 across 39.7}
+proc wake_rows {folder} {
+    lrange [split [string trim [read_text [file join $folder wake_expect.txt]]] "\n"] 1 end
+}
 
-test stimulus-wake-stretch "the clock stops one cycle after pd and restarts 214.8 ns later" -body {
+proc csparam {text name} {
+    if {![regexp -line "^\\.csparam $name = (\\S+)\$" $text -> value]} {
+        error "no .csparam $name"
+    }
+    return $value
+}
+
+test stimulus-wake-reads "from the rdy edge at 50 ns the reads run through codes 1 2 0 3 on the lowest unused words" -body {
     lassign [stimulus_run $pattern] code output folder
-    set values [read_text [file join $folder wake_expect.txt]]
-    regexp {assert_ns = (\S+)} $values -> assert
-    regexp {stop_ns = (\S+)} $values -> stop
-    regexp {restart_ns = (\S+)} $values -> restart
-    list [format %.1f [expr {$stop - $assert}]] [format %.1f [expr {$restart - $stop}]]
-} -result {8.2 214.8}
+    set words [split [string trim [read_text $pattern]] "\n"]
+    set judged {}
+    set edges {}
+    set wrong 0
+    foreach row [wake_rows $folder] {
+        lassign $row read edge address value
+        lappend edges $edge
+        if {$value != [lindex $words $address]} {
+            incr wrong
+        }
+        if {$edge >= 50 && $edge < 130} {
+            lappend judged [format 0x%02x $address] $value
+        }
+    }
+    list $code $wrong $judged [lindex $edges 0] [lindex $edges end] [llength $edges]
+} -result {0 0 {0x00 1 0x03 2 0x02 0 0x01 3 0x04 1 0x0b 2 0x05 0 0x06 3} 10.0 130.0 13}
+
+test stimulus-wake-every-edge "every edge reads a word of another code than the edge before, so rdy may rise at any of them" -body {
+    lassign [stimulus_run $pattern] code output folder
+    set codes [lmap row [wake_rows $folder] {lindex $row 3}]
+    set repeats 0
+    foreach previous [lrange $codes 0 end-1] next [lrange $codes 1 end] {
+        if {$previous == $next} {
+            incr repeats
+        }
+    }
+    set addresses [lmap row [wake_rows $folder] {lindex $row 2}]
+    list $repeats [lindex $codes 0] [llength [lsort -unique $addresses]]
+} -result {0 1 13}
+
+test stimulus-wake-release "pd falls release_offset after the edge at 10 ns, 8 ns unless the deck sets it" -body {
+    lassign [stimulus_run $pattern] code output folder
+    set text [read_text [file join $folder wake_stimulus.spice]]
+    set times [pwl_times $text vpd_source]
+    set points [lmap time [lrange $times 1 2] {expr [string map {release_offset 8.0} $time]}]
+    regexp -line {^\.param release_offset = (\S+)$} $text -> offset
+    list [format %.2f [expr {([lindex $points 0] + [lindex $points 1]) / 2 * 1e9}]] \
+        [format %.2f [expr {([lindex $points 1] - [lindex $points 0]) * 1e9}]] \
+        [string match "*release_offset*" [lindex $times 2]] $offset [csparam $text release_ns]
+} -result {18.00 0.10 1 8.0 {{10.0+release_offset}}}
+
+test stimulus-wake-stretch "pd rises after the spare read's sample, the clock stops one edge later and the run ends 210 ns after" -body {
+    lassign [stimulus_run $pattern] code output folder
+    set text [read_text [file join $folder wake_stimulus.spice]]
+    set assert [csparam $text assert_ns]
+    set stop [csparam $text stop_ns]
+    regexp -line {^\.param t_stop = (\S+)n$} $text -> end
+    set clock [pwl_times $text vclk_source]
+    list [format %.1f [expr {$assert - 130.0}]] [format %.1f [expr {$stop - $assert}]] [format %.1f [expr {$end - $stop}]] \
+        [csparam $text reads_end_ns] [lindex $clock end] [lindex [pwl_times $text vpd_source] end]
+} -result {9.8 5.0 210.0 139.6 144.850 139.850}
+
+test stimulus-wake-duty "the wake clock runs at 48 % duty from 10 ns with latch breakpoints after each fall" -body {
+    lassign [stimulus_run $pattern] code output folder
+    set text [read_text [file join $folder wake_stimulus.spice]]
+    set clock [lrange [pwl_times $text vclk_source] 1 end]
+    set highs {}
+    foreach {rise_start rise_end fall_start fall_end} $clock {
+        lappend highs [format %.2f [expr {($fall_start + $fall_end - $rise_start - $rise_end) / 2}]]
+    }
+    list [lindex $clock 0] [lsort -unique $highs] [llength $highs] \
+        [expr {[llength [pwl_times $text vlatch]] - 1}]
+} -result {9.950 4.80 14 112}
 
 test stimulus-no-zero-group "the qualification run refuses contents without an all-zero group" -body {
     set words {}
@@ -147,10 +205,10 @@ test stimulus-any-contents "contents of code 0 alone give both benches and list 
     set wake [read_text [file join $folder wake_expect.txt]]
     list $code [llength $rows] [lsort -unique [lmap row $rows {lindex $row 4}]] \
         [string match "*no column transition from code 0 to code 3*" $coverage] \
-        [string match "*no code 3 word outside the columns*" $output] \
-        [regexp {code = 0} $wake] [file exists [file join $folder read_stimulus.spice]] \
-        [file exists [file join $folder wake_stimulus.spice]]
-} -result {0 266 0 1 1 1 1 1}
+        [string match "*no word of code 3 for the wake reads*" $output] \
+        [string match "*too few words*" $output] [llength [split [string trim $wake] "\n"]] \
+        [file exists [file join $folder read_stimulus.spice]] [file exists [file join $folder wake_stimulus.spice]]
+} -result {0 266 0 1 1 0 14 1 1}
 
 test stimulus-full-zero "the qualification run refuses contents of code 0 alone" -body {
     set folder [file join [temporaryDirectory] stimulus]
