@@ -152,7 +152,8 @@ xref2 rbl2 wlr0 0 refcol2
 xcolmux vddmux 0 pd vclamp ca0 ca1 ca2 ca3
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 rbl0 rbl1 rbl2
 + bd rb0 rb1 rb2 colmux
-xbias vddbias 0 ibias pd kick vclamp vpb bias
+* rdy of the bias sits on its supply, as after the wake count
+xbias vddbias 0 ibias pd kick vddbias vclamp vpb bias
 xread vddld vddcmp 0 bd rb0 rb1 rb2 vpb vclamp pre wld sae pd rdyi d0 d1 rdy done readchan
 
 * PROBES

@@ -27,7 +27,8 @@ rkick kick_source kick 200
 * BIAS AND LOADS
 * Each column load holds one cell at its level, so the load gates sit in
 * their read state; the replica inside the bias is the fifth gate on vpb.
-xbias vdd 0 ibias pd kick vclamp vpb bias
+* rdy sits on the supply, as after the wake count.
+xbias vdd 0 ibias pd kick vdd vclamp vpb bias
 xload0 vdd 0 node0 vpb vclamp pre wld colload
 xload1 vdd 0 node1 vpb vclamp pre wld colload
 xload2 vdd 0 node2 vpb vclamp pre wld colload

@@ -9,8 +9,9 @@ C {iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -360 0 0 {name=p3 lab=ibias}
 C {ipin.sym} -400 -340 0 0 {name=p4 lab=pd}
 C {ipin.sym} -400 -320 0 0 {name=p5 lab=kick}
-C {opin.sym} -400 -300 0 0 {name=p6 lab=vclamp}
-C {opin.sym} -400 -280 0 0 {name=p7 lab=vpb}
+C {ipin.sym} -400 -300 0 0 {name=p8 lab=rdy}
+C {opin.sym} -400 -280 0 0 {name=p6 lab=vclamp}
+C {opin.sym} -400 -260 0 0 {name=p7 lab=vpb}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 0 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -40 0 0 0 {name=l1 lab=pd}
 C {lab_pin.sym} 40 0 0 1 {name=l2 lab=pdb}
@@ -68,7 +69,7 @@ C {lab_pin.sym} 1620 170 0 1 {name=l33 lab=pg}
 C {lab_pin.sym} 1580 200 0 0 {name=l34 lab=nd}
 C {lab_pin.sym} 1620 230 0 1 {name=l35 lab=kb}
 C {lab_pin.sym} 1620 200 0 1 {name=l36 lab=vss}
-T {W=8u L=1u: near 40 uA while kick is high, so pg falls from vdd and vclamp charges its decap in a few ns} 1630 240 0 0 0.15 0.15 {}
+T {W=8u L=1u: near 40 uA while kick is high, so pg falls from vdd in a few ns} 1630 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=M48 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 170 0 1 {name=l37 lab=kb}
 C {lab_pin.sym} 1980 200 0 0 {name=l38 lab=kick_i}
@@ -78,12 +79,12 @@ T {W=2u: kick switch of M47} 2030 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M7 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} -20 400 0 0 {name=l42 lab=pg}
-C {lab_pin.sym} 20 430 0 1 {name=l43 lab=vclamp}
+C {lab_pin.sym} 20 430 0 1 {name=l43 lab=vref}
 C {lab_pin.sym} 20 400 0 1 {name=l44 lab=vdd}
-T {as M5, 5 uA into the clamp stack} 30 440 0 0 0.15 0.15 {}
+T {as M5, 5 uA into the reference branch} 30 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 370 0 1 {name=l45 lab=vclamp}
-C {lab_pin.sym} 380 400 0 0 {name=l46 lab=vclamp}
+C {lab_pin.sym} 420 370 0 1 {name=l45 lab=vref}
+C {lab_pin.sym} 380 400 0 0 {name=l46 lab=vref}
 C {lab_pin.sym} 420 430 0 1 {name=l47 lab=vl}
 C {lab_pin.sym} 420 400 0 1 {name=l48 lab=vss}
 T {W=1u: 5 uA/um, the density of the column clamps and the precharge follower} 430 440 0 0 0.15 0.15 {}
@@ -221,12 +222,12 @@ C {lab_pin.sym} -20 1200 0 0 {name=l134 lab=pdb}
 C {lab_pin.sym} 20 1230 0 1 {name=l135 lab=vpb}
 C {lab_pin.sym} 20 1200 0 1 {name=l136 lab=vdd}
 T {W=2u: vpb to vdd in power-down} 30 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=M23 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=M23 l=0.13u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 1 {name=l137 lab=vdd}
-C {lab_pin.sym} 380 1200 0 0 {name=l138 lab=kickb}
+C {lab_pin.sym} 380 1200 0 0 {name=l138 lab=kebd}
 C {lab_pin.sym} 420 1230 0 1 {name=l139 lab=k1}
 C {lab_pin.sym} 420 1200 0 1 {name=l140 lab=vdd}
-T {W=16u: kick supply switch} 430 1240 0 0 0.15 0.15 {}
+T {W=48u: supply of the kick diode, about 20 mV drop at its 0.4 mA} 430 1240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=M24 l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 1 {name=l141 lab=k1}
 C {lab_pin.sym} 780 1200 0 0 {name=l142 lab=py}
@@ -241,28 +242,16 @@ C {lab_pin.sym} 1220 1200 0 1 {name=l148 lab=vss}
 T {W=36u: four column clamps} 1230 1240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=M26 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1170 0 1 {name=l149 lab=ny}
-C {lab_pin.sym} 1580 1200 0 0 {name=l150 lab=kick_i}
+C {lab_pin.sym} 1580 1200 0 0 {name=l150 lab=ked}
 C {lab_pin.sym} 1620 1230 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 1620 1200 0 1 {name=l152 lab=vss}
-T {four cell3: four times the column current near the top level} 1630 1240 0 0 0.15 0.15 {}
+T {two cell3 at the clamp level: the column current of the top level, so the kick diode sets vpb within 15 mV of the servo} 1630 1240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1200 0 0 {name=M27 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1170 0 1 {name=l153 lab=ny}
-C {lab_pin.sym} 1980 1200 0 0 {name=l154 lab=kick_i}
+C {lab_pin.sym} 1980 1200 0 0 {name=l154 lab=ked}
 C {lab_pin.sym} 2020 1230 0 1 {name=l155 lab=vss}
 C {lab_pin.sym} 2020 1200 0 1 {name=l156 lab=vss}
 T {as M26} 2030 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=M43 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1370 0 1 {name=l157 lab=ny}
-C {lab_pin.sym} -20 1400 0 0 {name=l158 lab=kick_i}
-C {lab_pin.sym} 20 1430 0 1 {name=l159 lab=vss}
-C {lab_pin.sym} 20 1400 0 1 {name=l160 lab=vss}
-T {as M26} 30 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1400 0 0 {name=M44 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1370 0 1 {name=l161 lab=ny}
-C {lab_pin.sym} 380 1400 0 0 {name=l162 lab=kick_i}
-C {lab_pin.sym} 420 1430 0 1 {name=l163 lab=vss}
-C {lab_pin.sym} 420 1400 0 1 {name=l164 lab=vss}
-T {as M26} 430 1440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1400 0 0 {name=M28 l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1370 0 1 {name=l165 lab=k1}
 C {lab_pin.sym} 780 1400 0 0 {name=l166 lab=py}
@@ -281,12 +270,12 @@ C {lab_pin.sym} 1580 1400 0 0 {name=l174 lab=w}
 C {lab_pin.sym} 1620 1430 0 1 {name=l175 lab=vss}
 C {lab_pin.sym} 1620 1400 0 1 {name=l176 lab=vss}
 T {as M29, sinks the kick current from vpb} 1630 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1400 0 0 {name=M31 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1400 0 0 {name=M31 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1370 0 1 {name=l177 lab=w}
-C {lab_pin.sym} 1980 1400 0 0 {name=l178 lab=kickb}
+C {lab_pin.sym} 1980 1400 0 0 {name=l178 lab=keb}
 C {lab_pin.sym} 2020 1430 0 1 {name=l179 lab=vss}
 C {lab_pin.sym} 2020 1400 0 1 {name=l180 lab=vss}
-T {W=0.5u: keeps the kick sink off between kicks} 2030 1440 0 0 0.15 0.15 {}
+T {W=4u: stops the kick sink first when the kick diode lets go, and keeps it off} 2030 1440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=M32 l=2u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l181 lab=kd}
 C {lab_pin.sym} -20 1600 0 0 {name=l182 lab=kd}
@@ -295,13 +284,209 @@ C {lab_pin.sym} 20 1600 0 1 {name=l184 lab=vdd}
 T {W=96u L=2u: four column loads as a diode} 30 1640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1600 0 0 {name=M38 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1570 0 1 {name=l185 lab=kd}
-C {lab_pin.sym} 380 1600 0 0 {name=l186 lab=kick_i}
+C {lab_pin.sym} 380 1600 0 0 {name=l186 lab=kea}
 C {lab_pin.sym} 420 1630 0 1 {name=l187 lab=vpb}
 C {lab_pin.sym} 420 1600 0 1 {name=l188 lab=vss}
-T {W=8u: joins the kick diode to vpb only while kick is high, so neither the leakage of M23 nor the 1.5 pF of M32 reaches vpb between kicks} 430 1640 0 0 0.15 0.15 {}
+T {W=8u: joins the kick diode to vpb only from the release to the first read, so neither the leakage of M23 nor the 1.5 pF of M32 reaches vpb while reading} 430 1640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1600 0 0 {name=M49 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1570 0 1 {name=l189 lab=vpb}
-C {lab_pin.sym} 780 1600 0 0 {name=l190 lab=kickb}
+C {lab_pin.sym} 780 1600 0 0 {name=l190 lab=keab}
 C {lab_pin.sym} 820 1630 0 1 {name=l191 lab=kd}
 C {lab_pin.sym} 820 1600 0 1 {name=l192 lab=vdd}
 T {W=8u: with M38 a transmission gate, for vpb near vdd in the kick} 830 1640 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 0 1800 0 0 {name=x5 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -60 1780 0 0 {name=l1001 lab=pd}
+C {lab_pin.sym} -60 1820 0 0 {name=l1002 lab=rdy}
+C {lab_pin.sym} 60 1800 0 1 {name=l1003 lab=wk}
+T {nor2_1: high from the release until rdy} 30 1840 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 400 1800 0 0 {name=x6 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 360 1800 0 0 {name=l1004 lab=wk}
+C {lab_pin.sym} 440 1800 0 1 {name=l1005 lab=wkb}
+T {inv_1: complement of wk} 430 1840 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1600 1800 0 0 {name=x7 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1560 1800 0 0 {name=l1006 lab=wk}
+C {lab_pin.sym} 1640 1800 0 1 {name=l1007 lab=wkd}
+T {dlygate4sd3_1: the follower output stage turns off after its tail} 1630 1840 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 2000 1800 0 0 {name=x8 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1960 1800 0 0 {name=l1008 lab=wkd}
+C {lab_pin.sym} 2040 1800 0 1 {name=l1009 lab=wkbd}
+T {inv_1: complement of wkd} 2030 1840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2000 0 0 {name=M51 l=1u w=29u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1970 0 1 {name=l1010 lab=vdd}
+C {lab_pin.sym} -20 2000 0 0 {name=l1011 lab=pg}
+C {lab_pin.sym} 20 2030 0 1 {name=l1012 lab=pw}
+C {lab_pin.sym} 20 2000 0 1 {name=l1013 lab=vdd}
+T {W=29u L=1u: takes the 40 uA of M47 at the density of M5, so pg lands a few mV above its value instead of 0.2 V below it, and M7 carries no excess into the reference} 30 2040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2000 0 0 {name=M52 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1970 0 1 {name=l1014 lab=pw}
+C {lab_pin.sym} 380 2000 0 0 {name=l1015 lab=kick_i}
+C {lab_pin.sym} 420 2030 0 1 {name=l1016 lab=pg}
+C {lab_pin.sym} 420 2000 0 1 {name=l1017 lab=vss}
+T {W=8u: with M53 joins M51 to pg during the kick} 430 2040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2000 0 0 {name=M53 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1970 0 1 {name=l1018 lab=pg}
+C {lab_pin.sym} 780 2000 0 0 {name=l1019 lab=kickb}
+C {lab_pin.sym} 820 2030 0 1 {name=l1020 lab=pw}
+C {lab_pin.sym} 820 2000 0 1 {name=l1021 lab=vdd}
+T {as M52} 830 2040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2000 0 0 {name=M54 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1970 0 1 {name=l1022 lab=vclamp}
+C {lab_pin.sym} 1180 2000 0 0 {name=l1023 lab=wk}
+C {lab_pin.sym} 1220 2030 0 1 {name=l1024 lab=vref}
+C {lab_pin.sym} 1220 2000 0 1 {name=l1025 lab=vdd}
+T {W=2u: joins vclamp to the reference branch outside the wake count, and leaves the branch without the decap during it} 1230 2040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2000 0 0 {name=M55 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1970 0 1 {name=l1026 lab=ot}
+C {lab_pin.sym} 1580 2000 0 0 {name=l1027 lab=nd}
+C {lab_pin.sym} 1620 2030 0 1 {name=l1028 lab=te}
+C {lab_pin.sym} 1620 2000 0 1 {name=l1029 lab=vss}
+T {W=2u L=1u: as M35, 10 uA tail of the vclamp follower} 1630 2040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2000 0 0 {name=M56 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1970 0 1 {name=l1030 lab=te}
+C {lab_pin.sym} 1980 2000 0 0 {name=l1031 lab=wk}
+C {lab_pin.sym} 2020 2030 0 1 {name=l1032 lab=vss}
+C {lab_pin.sym} 2020 2000 0 1 {name=l1033 lab=vss}
+T {W=2u: the follower runs during the wake count only} 2030 2040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2200 0 0 {name=M57 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2170 0 1 {name=l1034 lab=oa}
+C {lab_pin.sym} -20 2200 0 0 {name=l1035 lab=vref}
+C {lab_pin.sym} 20 2230 0 1 {name=l1036 lab=ot}
+C {lab_pin.sym} 20 2200 0 1 {name=l1037 lab=vss}
+T {W=1u L=1u: a small gate, so the pair kicks the reference node little} 30 2240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2200 0 0 {name=M58 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2170 0 1 {name=l1038 lab=ob}
+C {lab_pin.sym} 380 2200 0 0 {name=l1039 lab=vclamp}
+C {lab_pin.sym} 420 2230 0 1 {name=l1040 lab=ot}
+C {lab_pin.sym} 420 2200 0 1 {name=l1041 lab=vss}
+T {as M57} 430 2240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2200 0 0 {name=M59 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 2170 0 1 {name=l1042 lab=vdd}
+C {lab_pin.sym} 780 2200 0 0 {name=l1043 lab=oa}
+C {lab_pin.sym} 820 2230 0 1 {name=l1044 lab=oa}
+C {lab_pin.sym} 820 2200 0 1 {name=l1045 lab=vdd}
+T {W=2u L=0.5u: input of the push mirror} 830 2240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2200 0 0 {name=M60 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2170 0 1 {name=l1046 lab=vdd}
+C {lab_pin.sym} 1180 2200 0 0 {name=l1047 lab=ob}
+C {lab_pin.sym} 1220 2230 0 1 {name=l1048 lab=ob}
+C {lab_pin.sym} 1220 2200 0 1 {name=l1049 lab=vdd}
+T {as M59, input of the pull mirror} 1230 2240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2200 0 0 {name=M61 l=0.5u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 2170 0 1 {name=l1050 lab=up}
+C {lab_pin.sym} 1580 2200 0 0 {name=l1051 lab=oa}
+C {lab_pin.sym} 1620 2230 0 1 {name=l1052 lab=vclamp}
+C {lab_pin.sym} 1620 2200 0 1 {name=l1053 lab=vdd}
+T {W=24u: twelve times M59 against eight on the pull side, because at ss_cold it has only 0.12 V below vdd} 1630 2240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2200 0 0 {name=M68 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 2170 0 1 {name=l1054 lab=vdd}
+C {lab_pin.sym} 1980 2200 0 0 {name=l1055 lab=wkbd}
+C {lab_pin.sym} 2020 2230 0 1 {name=l1056 lab=up}
+C {lab_pin.sym} 2020 2200 0 1 {name=l1057 lab=vdd}
+T {W=16u: cuts the push outside the wake count, against the leakage of M61 into vclamp at ff_hot} 2030 2240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=M62 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 1 {name=l1058 lab=vdd}
+C {lab_pin.sym} -20 2400 0 0 {name=l1059 lab=ob}
+C {lab_pin.sym} 20 2430 0 1 {name=l1060 lab=oc}
+C {lab_pin.sym} 20 2400 0 1 {name=l1061 lab=vdd}
+T {as M60} 30 2440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2400 0 0 {name=M63 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2370 0 1 {name=l1062 lab=oc}
+C {lab_pin.sym} 380 2400 0 0 {name=l1063 lab=oc}
+C {lab_pin.sym} 420 2430 0 1 {name=l1064 lab=vss}
+C {lab_pin.sym} 420 2400 0 1 {name=l1065 lab=vss}
+T {W=1u L=0.5u: input of the pull mirror} 430 2440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2400 0 0 {name=M64 l=0.5u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2370 0 1 {name=l1066 lab=vclamp}
+C {lab_pin.sym} 780 2400 0 0 {name=l1067 lab=oc}
+C {lab_pin.sym} 820 2430 0 1 {name=l1068 lab=dn}
+C {lab_pin.sym} 820 2400 0 1 {name=l1069 lab=vss}
+T {W=8u: eight times M63} 830 2440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=M69 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2370 0 1 {name=l1070 lab=dn}
+C {lab_pin.sym} 1180 2400 0 0 {name=l1071 lab=wkd}
+C {lab_pin.sym} 1220 2430 0 1 {name=l1072 lab=vss}
+C {lab_pin.sym} 1220 2400 0 1 {name=l1073 lab=vss}
+T {W=8u: cuts the pull outside the wake count, against the leakage of M64} 1230 2440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2400 0 0 {name=M65 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 2370 0 1 {name=l1074 lab=vdd}
+C {lab_pin.sym} 1580 2400 0 0 {name=l1075 lab=wkd}
+C {lab_pin.sym} 1620 2430 0 1 {name=l1076 lab=oa}
+C {lab_pin.sym} 1620 2400 0 1 {name=l1077 lab=vdd}
+T {W=0.5u: holds the push off outside the wake count} 1630 2440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2400 0 0 {name=M66 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 2370 0 1 {name=l1078 lab=vdd}
+C {lab_pin.sym} 1980 2400 0 0 {name=l1079 lab=wkd}
+C {lab_pin.sym} 2020 2430 0 1 {name=l1080 lab=ob}
+C {lab_pin.sym} 2020 2400 0 1 {name=l1081 lab=vdd}
+T {as M65} 2030 2440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=M67 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2570 0 1 {name=l1082 lab=oc}
+C {lab_pin.sym} -20 2600 0 0 {name=l1083 lab=wkbd}
+C {lab_pin.sym} 20 2630 0 1 {name=l1084 lab=vss}
+C {lab_pin.sym} 20 2600 0 1 {name=l1085 lab=vss}
+T {W=0.5u: holds the pull off outside the wake count} 30 2640 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 420 2600 0 0 {name=C2 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 2570 0 1 {name=l1086 lab=cf}
+C {lab_pin.sym} 420 2630 0 1 {name=l1087 lab=vclamp}
+T {20 fF: slows the push as vclamp nears vref, which cuts the overshoot at tt from 69 to 30 mV} 450 2640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2600 0 0 {name=M74 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2570 0 1 {name=l1088 lab=cf}
+C {lab_pin.sym} 780 2600 0 0 {name=l1089 lab=wk}
+C {lab_pin.sym} 820 2630 0 1 {name=l1090 lab=oa}
+C {lab_pin.sym} 820 2600 0 1 {name=l1091 lab=vss}
+T {W=1u: with M75 ties C2 to oa during the wake count only, so the step of oa at turn-off stays off vclamp} 830 2640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2600 0 0 {name=M75 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2570 0 1 {name=l1092 lab=oa}
+C {lab_pin.sym} 1180 2600 0 0 {name=l1093 lab=wkb}
+C {lab_pin.sym} 1220 2630 0 1 {name=l1094 lab=cf}
+C {lab_pin.sym} 1220 2600 0 1 {name=l1095 lab=vdd}
+T {as M74} 1230 2640 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 0 2800 0 0 {name=x11 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -40 2800 0 0 {name=l1096 lab=rdy}
+C {lab_pin.sym} 40 2800 0 1 {name=l1097 lab=rd1}
+T {dlygate4sd3_1: six in a row hold the kick diode 1.8 to 2.6 ns into the first read, past the turn-on of the loads, whose channel charge otherwise lifts vpb by 0.15 V after the long precharge} 30 2840 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 400 2800 0 0 {name=x12 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 360 2800 0 0 {name=l1098 lab=rd1}
+C {lab_pin.sym} 440 2800 0 1 {name=l1099 lab=rd2}
+T {as x11} 430 2840 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 800 2800 0 0 {name=x13 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 760 2800 0 0 {name=l1100 lab=rd2}
+C {lab_pin.sym} 840 2800 0 1 {name=l1101 lab=rd3}
+T {as x11} 830 2840 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1200 2800 0 0 {name=x14 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1160 2800 0 0 {name=l1102 lab=rd3}
+C {lab_pin.sym} 1240 2800 0 1 {name=l1103 lab=rd4}
+T {as x11} 1230 2840 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1600 2800 0 0 {name=x15 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1560 2800 0 0 {name=l1104 lab=rd4}
+C {lab_pin.sym} 1640 2800 0 1 {name=l1105 lab=rd5}
+T {as x11} 1630 2840 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 2000 2800 0 0 {name=x16 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1960 2800 0 0 {name=l1106 lab=rd5}
+C {lab_pin.sym} 2040 2800 0 1 {name=l1107 lab=rdyd}
+T {as x11} 2030 2840 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 0 3000 0 0 {name=x17 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -60 2980 0 0 {name=l1108 lab=pd}
+C {lab_pin.sym} -60 3020 0 0 {name=l1109 lab=rdyd}
+C {lab_pin.sym} 60 3000 0 1 {name=l1110 lab=ke}
+T {nor2_1: kick diode on from the release until the delayed rdy} 30 3040 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 400 3000 0 0 {name=x18 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 360 3000 0 0 {name=l1111 lab=ke}
+C {lab_pin.sym} 440 3000 0 1 {name=l1112 lab=keb}
+T {inv_1: complement of ke} 430 3040 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 800 3000 0 0 {name=x9 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 760 3000 0 0 {name=l1113 lab=ke}
+C {lab_pin.sym} 840 3000 0 1 {name=l1114 lab=kea}
+T {dlygate4sd1_1: the transmission gate opens after the kick sink has stopped} 830 3040 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1200 3000 0 0 {name=x10 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1160 3000 0 0 {name=l1115 lab=kea}
+C {lab_pin.sym} 1240 3000 0 1 {name=l1116 lab=keab}
+T {inv_1: complement of kea} 1230 3040 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1600 3000 0 0 {name=x19 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1560 3000 0 0 {name=l1117 lab=ke}
+C {lab_pin.sym} 1640 3000 0 1 {name=l1118 lab=ked}
+T {dlygate4sd3_1: the kick supply turns off last} 1630 3040 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 2000 3000 0 0 {name=x20 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1960 3000 0 0 {name=l1119 lab=ked}
+C {lab_pin.sym} 2040 3000 0 1 {name=l1120 lab=kebd}
+T {inv_1: complement of ked} 2030 3040 0 0 0.15 0.15 {}

@@ -51,7 +51,7 @@ xcolmux vddlog vss pd vclamp ca0 ca1 ca2 ca3
 + bd rb0 rb1 rb2 colmux
 
 * BIAS AND READ CHANNEL
-xbias vddbias vss ibias pd kick vclamp vpb bias
+xbias vddbias vss ibias pd kick rdyi vclamp vpb bias
 xreadchan vddld vddcmp vss bd rb0 rb1 rb2 vpb vclamp pre wld sae pd rdyi d0 d1 rdy done readchan
 .ends fogquad_core
 
