@@ -21,8 +21,12 @@ set num_threads=1
 
 * The decisions carry tens of millivolts, so SPICE's default tolerance serves
 * here and halves the run time against the sign-off setting of 1e-4.
-option reltol=1e-3
-tran 1n $&t_stop
+* Gmin stepping never converges on the bias in power-down and costs about a
+* minute before source stepping finds the operating point, so it is skipped.
+* trtol=12 lets the steps grow between the edges, and the stimulus's latch
+* breakpoints keep the regeneration after sae from 'timestep too small'.
+option reltol=1e-3 trtol=12 gminsteps=0
+tran 2n $&t_stop
 
 * POWER WHILE READING
 meas tran i_wl avg i(vwl) from=$&t_first to=$&t_main

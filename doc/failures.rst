@@ -632,6 +632,40 @@ Whole macro benches
   schematic comparators and loads took 29 s and the extracted ones 38 s.
   The operating point's direct Newton fails, and gmin stepping takes 950 of
   the run's 5600 iterations. The keepers' share was not measured.
+- A fifth round compared decks of the first 33 read cycles (340 ns) at
+  ss_cold, tt and ff_hot, with ``rusage all`` and the user time of each
+  run, at most three runs at a time. User time is not steady on a shared
+  machine. The same ss_cold deck took 742 s beside two other runs and 916 s
+  on a fully loaded machine, with equal iteration counts, so the settings
+  were compared by their Newton iterations and by user time only between
+  runs side by side.
+
+  - The wake-count follower and the delay chain of the bias cost almost
+    nothing a cycle. From 100 to 340 ns the bias before them took 17731
+    iterations and the present one 17749. Its cost is the operating point:
+    dynamic and true gmin stepping both fail in power-down, and source
+    stepping then converges, which takes 2625 iterations against 330 and
+    about a minute at ss_cold, sf_hot and fs_cold. A 33-cycle deck
+    shows this as 16 %, but over the whole read it is about 2 %.
+  - ``gminsteps=0`` goes to source stepping at once. It found the same
+    operating point at all five corners (within 0.2 mV) and saved 60 to 90 s
+    at ss_cold, sf_hot and fs_cold.
+  - From 100 to 340 ns at ss_cold, trtol = 10 with four latch breakpoints
+    0.15 ns apart and a 2 ns print step took 14.5 % fewer iterations than
+    the present deck, and trtol = 12 with 0.5 ns address edges 15.6 %
+    fewer, and trtol = 14 20.3 % fewer. Each breakpoint restarts the step
+    at a tenth of the distance to the next one, so every corner of a
+    source costs a few time points. The 0.5 ns address edges removed about
+    2.5 of them a cycle.
+  - With trtol = 12 (the deck now), the 33-cycle deck at tt took 575.5 s
+    against 744.7 s side by side (22.7 % less). No data bit changed at any
+    corner, and against the present settings access moved by at most
+    15 ps, done to pre by 5 ps, the smallest gap by 0.2 mV, the lowest
+    level at sae by 0.8 mV and every power part by at most 1 %. The
+    highest bitline fell by 14 mV at ss_cold and 19 mV at tt. It is a
+    spike about 1.1 ns after the rising edge, so it follows the step size.
+    The ff_hot deck with four latch breakpoints finished.
+
 - The bench times that ``make check`` prints are ngspice's total analysis
   time, which this build takes from the wall clock. A short offset run at
   nice 19 on a loaded machine reported 15.5 s for 1.95 s of user time.

@@ -84,9 +84,9 @@ proc pwl_times {text name} {
     return $times
 }
 
-test stimulus-latch-steps "eight breakpoints 0.1 ns apart follow each falling clock edge" -body {
-    lassign [stimulus_run $pattern] code output folder
-    set text [read_text [file join $folder read_stimulus.spice]]
+# Falling clock edges against the breakpoints of vlatch, which must follow
+# each of them at the given offsets and nowhere else
+proc latch_check {text offsets} {
     set falls {}
     set index 0
     foreach {start end} [lrange [pwl_times $text vclk_source] 1 end] {
@@ -99,16 +99,45 @@ test stimulus-latch-steps "eight breakpoints 0.1 ns apart follow each falling cl
     set wrong 0
     set position 0
     foreach fall $falls {
-        for {set step 0} {$step < 8} {incr step} {
+        foreach offset $offsets {
             set found [lindex $steps $position]
-            if {$found eq "" || abs($found - ($fall + 0.1 * $step)) > 1e-6} {
+            if {$found eq "" || abs($found - ($fall + $offset)) > 1e-6} {
                 incr wrong
             }
             incr position
         }
     }
-    list $code [llength $falls] [expr {[llength $steps] - 8 * [llength $falls]}] $wrong [lindex $steps 0]
-} -result {0 284 0 0 14.800}
+    list [llength $falls] [expr {[llength $steps] - [llength $offsets] * [llength $falls]}] $wrong [lindex $steps 0]
+}
+
+# Widths of the edges of one PWL source, from the corner pairs after time 0
+proc edge_widths {text name} {
+    set widths {}
+    foreach {start end} [lrange [pwl_times $text $name] 1 end] {
+        lappend widths [format %.3f [expr {$end - $start}]]
+    }
+    lsort -unique $widths
+}
+
+test stimulus-latch-steps "four breakpoints 0.15 ns apart follow each falling clock edge of the read" -body {
+    lassign [stimulus_run $pattern] code output folder
+    set text [read_text [file join $folder read_stimulus.spice]]
+    list $code {*}[latch_check $text {0.15 0.3 0.45 0.6}]
+} -result {0 284 0 0 14.950}
+
+test stimulus-latch-steps-wake "eight breakpoints 0.1 ns apart follow each falling clock edge of the wake" -body {
+    lassign [stimulus_run $pattern] code output folder
+    set text [read_text [file join $folder wake_stimulus.spice]]
+    list $code {*}[latch_check $text {0 0.1 0.2 0.3 0.4 0.5 0.6 0.7}]
+} -result {0 14 0 0 14.800}
+
+test stimulus-edges "read addresses move in 0.5 ns, the clock and the wake addresses in 0.1 ns" -body {
+    lassign [stimulus_run $pattern] code output folder
+    set read [read_text [file join $folder read_stimulus.spice]]
+    set wake [read_text [file join $folder wake_stimulus.spice]]
+    list $code [edge_widths $read va0_source] [edge_widths $read va7_source] \
+        [edge_widths $read vclk_source] [edge_widths $wake va0_source]
+} -result {0 0.500 0.500 0.100 0.100}
 
 proc wake_rows {folder} {
     lrange [split [string trim [read_text [file join $folder wake_expect.txt]]] "\n"] 1 end
