@@ -23,9 +23,9 @@ set num_threads=1
 * here and halves the run time against the sign-off setting of 1e-4.
 * Gmin stepping never converges on the bias in power-down and costs about a
 * minute before source stepping finds the operating point, so it is skipped.
-* trtol=12 lets the steps grow between the edges, and the stimulus's latch
-* breakpoints keep the regeneration after sae from 'timestep too small'.
-option reltol=1e-3 trtol=12 gminsteps=0
+* trtol stays at its default, because a larger one stopped whole reads with
+* 'timestep too small' just after the address changes.
+option reltol=1e-3 gminsteps=0
 tran 2n $&t_stop
 
 * POWER WHILE READING

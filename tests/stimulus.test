@@ -131,13 +131,13 @@ test stimulus-latch-steps-wake "eight breakpoints 0.1 ns apart follow each falli
     list $code {*}[latch_check $text {0 0.1 0.2 0.3 0.4 0.5 0.6 0.7}]
 } -result {0 14 0 0 14.800}
 
-test stimulus-edges "read addresses move in 0.5 ns, the clock and the wake addresses in 0.1 ns" -body {
+test stimulus-edges "addresses and clock move in 0.1 ns in both benches" -body {
     lassign [stimulus_run $pattern] code output folder
     set read [read_text [file join $folder read_stimulus.spice]]
     set wake [read_text [file join $folder wake_stimulus.spice]]
     list $code [edge_widths $read va0_source] [edge_widths $read va7_source] \
         [edge_widths $read vclk_source] [edge_widths $wake va0_source]
-} -result {0 0.500 0.500 0.100 0.100}
+} -result {0 0.100 0.100 0.100 0.100}
 
 proc wake_rows {folder} {
     lrange [split [string trim [read_text [file join $folder wake_expect.txt]]] "\n"] 1 end
