@@ -66,7 +66,7 @@ build/spice/array.spice: $(PATTERN) scripts/gen_array.tcl
 	@mkdir -p build/spice
 	tclsh scripts/gen_array.tcl $(PATTERN) $@
 
-# One run writes the stimulus and expected data of the read and wake benches.
+# One run writes the stimulus and expected data of the read, read2 and wake benches.
 # The qualification pattern must give every case the benches ask for.
 build/bench/read_stimulus.spice: $(PATTERN) scripts/stimulus.tcl scripts/gen_array.tcl
 	tclsh scripts/stimulus.tcl $(if $(filter tests/cases/pattern.hex,$(PATTERN)),--full) $(PATTERN) build/bench
@@ -109,7 +109,7 @@ check: all test
 # ngspice's total analysis time of each run in the last signoff run, summed by
 # bench. This ngspice build takes it from the wall clock, so it is CPU time only
 # while every run has a core of its own.
-BENCHES := read wake release levels offset loop
+BENCHES := read read2 wake release levels offset loop
 
 bench-cpu:
 	@echo "analysis minutes by bench (wall clock of each run):"; \

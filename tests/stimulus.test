@@ -10,9 +10,9 @@ proc stimulus_run {pattern} {
     return [list $code $output $folder]
 }
 
-proc expect_rows {folder} {
+proc expect_rows {folder {bench read}} {
     set rows {}
-    foreach line [lrange [split [string trim [read_text [file join $folder read_expect.txt]]] "\n"] 1 end] {
+    foreach line [lrange [split [string trim [read_text [file join $folder ${bench}_expect.txt]]] "\n"] 1 end] {
         lappend rows $line
     }
     return $rows
@@ -28,12 +28,12 @@ proc relation {from to} {
     return across
 }
 
-test stimulus-every-word "the 48 % part reads every word of the pattern" -body {
+test stimulus-every-word "the 48 % parts of read and read2 read every word of the pattern" -body {
     lassign [stimulus_run $pattern] code output folder
     set words [split [string trim [read_text $pattern]] "\n"]
     set seen {}
     set wrong 0
-    foreach row [expect_rows $folder] {
+    foreach row [concat [expect_rows $folder] [expect_rows $folder read2]] {
         lassign $row read edge duty address value
         if {$duty == 0.48} {
             lappend seen $address
@@ -48,14 +48,16 @@ test stimulus-every-word "the 48 % part reads every word of the pattern" -body {
 test stimulus-transitions "every code follows every code in the column, the group and across" -body {
     lassign [stimulus_run $pattern] code output folder
     set covered {}
-    set previous ""
-    foreach row [expect_rows $folder] {
-        lassign $row read edge duty address value
-        if {$previous ne ""} {
-            lassign $previous from from_code
-            lappend covered "[relation $from $address] $from_code $value"
+    foreach bench {read read2} {
+        set previous ""
+        foreach row [expect_rows $folder $bench] {
+            lassign $row read edge duty address value
+            if {$previous ne ""} {
+                lassign $previous from from_code
+                lappend covered "[relation $from $address] $from_code $value"
+            }
+            set previous [list $address $value]
         }
-        set previous [list $address $value]
     }
     llength [lsort -unique $covered]
 } -result 48
@@ -123,7 +125,7 @@ test stimulus-latch-steps "four breakpoints 0.15 ns apart follow each falling cl
     lassign [stimulus_run $pattern] code output folder
     set text [read_text [file join $folder read_stimulus.spice]]
     list $code {*}[latch_check $text {0.15 0.3 0.45 0.6}]
-} -result {0 284 0 0 14.950}
+} -result {0 156 0 0 14.950}
 
 test stimulus-latch-steps-wake "eight breakpoints 0.1 ns apart follow each falling clock edge of the wake" -body {
     lassign [stimulus_run $pattern] code output folder
@@ -229,15 +231,15 @@ test stimulus-no-zero-group "the qualification run refuses contents without an a
 
 test stimulus-any-contents "contents of code 0 alone give both benches and list what they lack" -body {
     lassign [stimulus_run [file join $cases contents_zero.hex]] code output folder
-    set rows [expect_rows $folder]
+    set rows [concat [expect_rows $folder] [expect_rows $folder read2]]
     set coverage [read_text [file join $folder coverage.txt]]
     set wake [read_text [file join $folder wake_expect.txt]]
     list $code [llength $rows] [lsort -unique [lmap row $rows {lindex $row 4}]] \
         [string match "*no column transition from code 0 to code 3*" $coverage] \
         [string match "*no word of code 3 for the wake reads*" $output] \
         [string match "*too few words*" $output] [llength [split [string trim $wake] "\n"]] \
-        [file exists [file join $folder read_stimulus.spice]] [file exists [file join $folder wake_stimulus.spice]]
-} -result {0 266 0 1 1 0 14 1 1}
+        [file exists [file join $folder read_stimulus.spice]] [file exists [file join $folder read2_stimulus.spice]] [file exists [file join $folder wake_stimulus.spice]]
+} -result {0 267 0 1 1 0 14 1 1 1}
 
 test stimulus-full-zero "the qualification run refuses contents of code 0 alone" -body {
     set folder [file join [temporaryDirectory] stimulus]
