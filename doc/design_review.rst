@@ -5,7 +5,7 @@ Before any design work the plan was checked against the requirements alone,
 by working concrete cases through it by hand with no simulation. Each fault
 below comes with the case that shows it. A second reading of the plan and
 the requirements added cases R1 to R4, which we checked against the
-first-cut circuit. The review of the first whole macro added DR11 to DR23.
+first-cut circuit. The review of the first whole macro added DR11 to DR24.
 The covering bench names the signoff bench (``signoff sim signoff/fogquad.toml BENCH``) and the
 figure it prints.
 
@@ -269,12 +269,21 @@ Findings
      - At the first read after release vpb was still 37 to 87 mV off its
        settled value.
      - moderate
-     - Open: the kick now reaches vpb through a transmission gate, but vpb
-       is 216 to 317 mV off at the first read, which then keeps only 4.8
-       to 8.6 mV of margin. vclamp charges its 0.5 pF decap only once nd
-       has risen and settles about 40 ns after release, and the servo,
-       starved while it is low, pulls vpb down (design failures, bias).
-     - wake bench ``vpb_wake_error_mv`` and ``wake_gap_mv`` at every corner
+     - Open: during the wake count a follower drives vclamp from a
+       reference branch of its own, a second diode keeps pg near its value
+       through the kick, and the kick diode holds vpb until just after the
+       loads of the first read switch on. The eight reads after a release
+       late in the cycle keep 9.9 to 17.4 mV of margin. The loads' channel
+       charge still lifts vpb by about 0.1 V in the first read (design
+       failures, bias).
+     - wake bench ``wake_gap_mv`` at every corner
+   * - DR24
+     - pd released 2 ns before a rising edge gave rdy 32 ns later, with the
+       bias far from settled, and reads with rdy high were wrong at sf_hot
+       and ss_cold.
+     - serious
+     - The wake-count bias of DR23.
+     - ``wake_errors``; ``release`` over 10 samples at tt and ss_cold
 
 Not taken
 ---------

@@ -151,6 +151,31 @@ Cells, loads and bias
   data level of 0.075 V. The macro keeps the bias of the run before until
   the read bench is shorter, so the wake figures and level_floor are those
   of the old bias.
+- Without it, reads with rdy high were wrong after a release late in the
+  clock cycle. rdy rises at the fourth rising edge after the release, so 30
+  to 40 ns after it depending on the phase, while the old bias took
+  hundreds of nanoseconds to settle. The old wake bench released pd 0.3 ns
+  after an edge, which gives the longest count, and judged the first read
+  alone. The wake bench now releases pd 8.0 ns after an edge and judges
+  eight reads from the rdy edge, and the release bench runs the same over
+  mismatch. With the old bias it gave 3 wrong reads at sf_hot, where the
+  first read that stays right came 97.7 ns after the release, 1 at
+  ss_cold, and 1 in 10 samples at tt (``signoff sim`` wake and release
+  runs of 48488d3). Each wrong read came out one code high, with bd on the
+  right side of both references at sae by 1.9 to 16.3 mV, so
+  ``wake_gap_mv`` alone does not show the fault.
+- The bias with the wake-count follower therefore went back in, and the
+  read bench was made shorter instead (whole macro benches). With it the
+  wake bench reads every word right at every corner, the first correct
+  read comes 37.2 to 37.8 ns after the release, the eight reads keep 9.9
+  to 17.4 mV, and power-down draws 1.79 uA at ff_hot. Released 9.4 ns
+  after an edge at tt, ten mismatch samples read every word right, in
+  36.0 ns, with 12.7 to 13.8 mV (``signoff sim`` wake and release runs of
+  15d52d1). Wake runs with the release moved by ``--at release_offset``
+  read every word right too: 9.4 ns after an edge at ss_cold, sf_hot,
+  ff_hot and fs_cold (35.8 to 36.4 ns, 9.7 to 16.2 mV), 5.0 ns after one
+  at sf_hot (40.6 ns, 19.0 mV) and 0.3 ns after one at ss_cold (45.5 ns,
+  10.0 mV).
 - A PMOS-input servo amplifier cannot work at the new target near 0.1 V,
   because its pair's drains sit above its sources. Two PMOS followers now
   lift the replica node and the target into the range of an NMOS pair.
@@ -657,7 +682,7 @@ Whole macro benches
     at a tenth of the distance to the next one, so every corner of a
     source costs a few time points. The 0.5 ns address edges removed about
     2.5 of them a cycle.
-  - With trtol = 12 (the deck now), the 33-cycle deck at tt took 575.5 s
+  - With trtol = 12 and 0.5 ns address edges, the 33-cycle deck at tt took 575.5 s
     against 744.7 s side by side (22.7 % less). No data bit changed at any
     corner, and against the present settings access moved by at most
     15 ps, done to pre by 5 ps, the smallest gap by 0.2 mV, the lowest
@@ -665,6 +690,21 @@ Whole macro benches
     highest bitline fell by 14 mV at ss_cold and 19 mV at tt. It is a
     spike about 1.1 ns after the rising edge, so it follows the step size.
     The ff_hot deck with four latch breakpoints finished.
+  - Those settings stopped whole reads. In the CI run of e332e97 the reads
+    at sf_hot and fs_cold ended with 'timestep too small' at 322.1 and
+    351.0 ns, 1 to 2 ns after a rising edge, where the 0.5 ns address
+    edges run. Decks of the first 420 ns at sf_hot stopped the same way at
+    212.0 ns with trtol = 10 and at 402.1 ns with the default trtol, both
+    with 0.5 ns address edges. The deck now keeps the default trtol and
+    0.1 ns address edges, with four latch breakpoints, the 2 ns print step
+    and ``gminsteps=0``.
+- With those settings and the wake-count bias, each whole read took 86 to
+  90 minutes in the CI run of bcc0b5e on 8 cores, all busy, and signoff
+  stopped the reads at ss_cold and fs_cold at its 90-minute limit. The
+  main reads are therefore split between two benches. read takes the wake
+  count, the first 128 main reads and the 22 tail reads, and read2 the wake
+  count and the other 128 main reads, after a read of the last word of the
+  first half so that no transition of the order is lost.
 
 - The bench times that ``make check`` prints are ngspice's total analysis
   time, which this build takes from the wall clock. A short offset run at
