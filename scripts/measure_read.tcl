@@ -254,8 +254,19 @@ proc measure_read::measure {wave_path values_path expect_path} {
     figures::emit ibias_pin_v [dict get $values v_ibias]
 }
 
+# --expect FILE reads the run folder's waveform and values against another
+# read order's contents (read2 reads the second half of the pattern).
 if {[info script] eq $argv0} {
     figures::main measure_read {
-        measure_read::measure {*}[figures::inputs $argv {read_wave.txt read_values.txt build/bench/read_expect.txt}]
+        set names {read_wave.txt read_values.txt build/bench/read_expect.txt}
+        set arguments $argv
+        if {[lindex $arguments 0] eq "--expect"} {
+            if {[llength $arguments] != 2} {
+                error "usage: --expect FILE"
+            }
+            lset names 2 [lindex $arguments 1]
+            set arguments {}
+        }
+        measure_read::measure {*}[figures::inputs $arguments $names]
     }
 }

@@ -155,4 +155,22 @@ test read-missing-file "a missing waveform fails" -body {
     list $code [string match "*no such file*" $output]
 } -result {1 1}
 
+test read-expect-run-folder "--expect reads the run folder's files against the named contents" -setup {
+    set folder [makeDirectory read_run]
+    file copy -force [write_temp wave.txt [read_case {}]] [file join $folder read_wave.txt]
+    file copy -force [write_temp values.txt $values_text] [file join $folder read_values.txt]
+    set ::env(SIGNOFF_DIR) $folder
+} -body {
+    set expect "read edge_ns duty address code\n0 10.0 0.48 0 3\n1 20.0 0.52 1 2\n"
+    lassign [run_script $script --expect [write_temp expect2.txt $expect]] code output
+    list $code [printed $output errors] [printed $output access_ns]
+} -cleanup {
+    unset ::env(SIGNOFF_DIR)
+} -result {0 2 5.9}
+
+test read-expect-no-file "--expect without a file fails" -body {
+    lassign [run_script $script --expect] code output
+    list $code [string match "*usage: --expect FILE*" $output]
+} -result {1 1}
+
 cleanupTests
