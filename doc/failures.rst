@@ -704,7 +704,11 @@ Whole macro benches
   main reads are therefore split between two benches. read takes the wake
   count, the first 128 main reads and the 22 tail reads, and read2 the wake
   count and the other 128 main reads, after a read of the last word of the
-  first half so that no transition of the order is lost.
+  first half so that no transition of the order is lost. In the CI run of
+  7b6b651 every read2 run ended in its post: the post named its waveform
+  and values relative to the project's root, where signoff starts it,
+  rather than the run folder, and CI failed. The measurement now takes
+  ``--expect FILE`` and reads the rest from the run folder, with a test.
 
 - The bench times that ``make check`` prints are ngspice's total analysis
   time, which this build takes from the wall clock. A short offset run at

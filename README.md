@@ -41,39 +41,37 @@ macro is still simulated from its schematics.
 
 ## Results
 
-The figures below come from three runs, each named in the table. The CI
-run of `.ci/run` on a clean clone of commit 683ee54 gave `levels` and
-`offset` with 30 mismatch samples at every corner, `loop` at every corner
-and the drawn cells' own configurations. In that run four of the five read
-runs ran past signoff's 90-minute limit, with a wake-up bias that has since
-been taken out again (design failures), so the read and wake figures come
-from the CI run of dc1da2b at tt, ff_hot, sf_hot and fs_cold and from
-`signoff sim signoff/fogquad.toml read --corner ss_cold` at commit da00937.
-Since those read runs the benches put breakpoints through each latch
-regeneration, and the comparator has balanced latch wiring and a wider
-first-stage tail. No full read has been run of the macro as it stands. The
-comparator and the column load are extracted (capacitance only), every
-other block is simulated from its schematic with junction areas and
-estimated wire loads, and no row is judged on the model yet. Rows marked
-open stand in signoff/pending with their figures.
+The figures below come from the CI run of `.ci/run` on a clean clone of
+commit 3e90298 on 8 cores. It ran `read` and `read2`, which read the
+pattern in two halves, `wake` and `loop` at every corner, `release` with 10
+mismatch samples at tt and ss_cold, `levels` and `offset` with 30 samples
+at every corner, and the drawn cells' own configurations. The comparator
+and the column load are extracted (capacitance only), every other block is
+simulated from its schematic with junction areas and estimated wire loads,
+and no row is judged on the model yet. Rows marked open stand in
+signoff/pending with their figures.
 
-| row | limit | result | worst corner | bench and run | status |
+| row | limit | result | worst corner | bench | status |
 | --- | --- | --- | --- | --- | --- |
-| read_typical, bit errors at tt | 0 | 0 of 278 reads | tt | read, dc1da2b | met |
-| read_errors, bit errors | 0 | 0 at every corner | | read, dc1da2b and da00937 | met |
-| access, clock to valid data (52 % duty) | 6 ns | 6.415 ns (6.135 at sf_hot, 5.954 at tt) | ss_cold | read, da00937 and dc1da2b | open |
-| active_power at tt | 400 uW | 587 uW | tt | read, dc1da2b | open |
-| wakeup | 60 ns | 45.9 ns | ss_cold | wake, dc1da2b | met |
-| powerdown_current at ff_hot | 2 uA | 1.60 uA | ff_hot | wake, dc1da2b | met |
-| offset_sigma, 30 samples | 4 mV | 2.27 mV | ff_hot | offset, 683ee54 | met |
-| separation, mean minus 3 sigma, 30 samples | at least 20 mV | 21.4 mV | fs_cold | levels, 683ee54 | met |
-| bias_stability, phase margin (loads on and off) | at least 60 deg | 64.0 deg | sf_hot | loop, 683ee54 | met |
-| bitline_limit (own row) | 0.4 V | 0.848 V | ff_hot | read, dc1da2b | open |
-| level_floor (own row) | at least 0.1 V | 0.021 V (0.034 at fs_cold) | ss_cold | read, da00937 and dc1da2b | open |
-| precharge_order (own row) | at least 0 ns | 0.23 ns | ff_hot | read, dc1da2b | met |
-| node_time_constant, code 3 (own row) | 2.4 ns | 4.47 ns | sf_hot | levels, 683ee54 | open |
-| decision_time, drawn comparator (own row) | 0.3 ns | 0.66 ns extracted | ss_cold | decision, 683ee54 | open |
-| current_spread, drawn column load (own row) | 1 % | 0.23 % extracted | ss_cold | mirror, 683ee54 | met |
+| read_typical, bit errors at tt | 0 | 0 of 150 reads | tt | read | met |
+| read_errors, bit errors | 0 | 0 at every corner | | read | met |
+| read2_errors, bit errors (own row) | 0 | 0 of 129 reads at every corner | | read2 | met |
+| access, clock to valid data (52 % duty) | 6 ns | 6.364 ns (6.107 at sf_hot, 5.909 at tt) | ss_cold | read | open |
+| active_power at tt | 400 uW | 594 uW | tt | read | open |
+| wakeup | 60 ns | 37.8 ns | ss_cold | wake | met |
+| wake_errors, wrong reads of eight after a release 2 ns before an edge (own row) | 0 | 0 at every corner | | wake | met |
+| wake_errors_mismatch, the same over 10 samples at tt and ss_cold (own row) | 0 | 0 | | release | met |
+| wakeup_mismatch, 10 samples at tt and ss_cold (own row) | 60 ns | 37.97 ns | ss_cold | release | met |
+| powerdown_current at ff_hot | 2 uA | 1.79 uA | ff_hot | wake | met |
+| offset_sigma, 30 samples | 4 mV | 2.27 mV | ff_hot | offset | met |
+| separation, mean minus 3 sigma, 30 samples | at least 20 mV | 21.4 mV | fs_cold | levels | met |
+| bias_stability, phase margin (loads on and off) | at least 60 deg | 64.0 deg | sf_hot | loop | met |
+| bitline_limit, read2_bitline_limit (own rows) | 0.4 V | 0.728 V (read2 0.725 V) | ff_hot | read, read2 | open |
+| level_floor, read2_level_floor (own rows) | at least 0.1 V | 0.056 V (read2 0.049 V) | ss_cold | read, read2 | open |
+| precharge_order, read2_precharge_order (own rows) | at least 0 ns | 0.235 ns | ff_hot | read, read2 | met |
+| node_time_constant, code 3 (own row) | 2.4 ns | 4.47 ns | sf_hot | levels | open |
+| decision_time, drawn comparator (own row) | 0.3 ns | 0.66 ns extracted | ss_cold | decision | open |
+| current_spread, drawn column load (own row) | 1 % | 0.23 % extracted | ss_cold | mirror | met |
 | model_agreement | 15 % | not built | | model | open |
 | logic_bench, logic_reset | 0 | not built | | logic | open |
 | flow_violations, flow_slack | 0, 0 ns | not built | | flow | open |
@@ -82,14 +80,13 @@ The stretch rows (access at most 4 ns, offset sigma at most 2 mV) are
 printed and gate nothing. Offset sigma is 1.83, 2.19, 2.27, 2.26 and
 1.73 mV at tt, ss_cold, ff_hot, sf_hot and fs_cold, the separation 25.0,
 23.3, 27.6, 24.3 and 21.4 mV, and code 3's time constant 2.71, 3.04, 2.68,
-4.47 and 1.84 ns. The levels and loop runs of 683ee54 carry the wake-up
-bias that was taken out again, which is held off in both benches and moved
-no level by more than 0.3 mV at tt.
+4.47 and 1.84 ns.
 
 level_floor and part of bitline_limit come from the first reads after the
-wake count, while vpb is still 0.2 to 0.3 V off its settled value, because
-vclamp settles only about 40 ns after release. Settled reads keep code 0
-above 0.10 V at every corner. The rest of bitline_limit is the rising local
+wake count, while the bias is still settling. In read2, code 0 reads at
+0.049 V (ss_cold) to 0.073 V (sf_hot) in the second read after the wake
+count and at 0.102 V or more from the 20th read on, 230 ns after the
+release, at every corner. The rest of bitline_limit is the rising local
 wordline, which lifts the unselected bitlines of its group above V_L.
 
 ## Commands
@@ -123,40 +120,68 @@ The project needs:
 
 ## Read bench
 
-The read bench reads all 256 words in an order that puts every code after
+The read benches read all 256 words in an order that puts every code after
 every other code in the same column, in another column of the group and in
-another group, at 48 % clock duty, then 22 reads at 52 % duty for the access
-time. The figures below show where the time and power go, at tt, ff_hot,
-sf_hot and fs_cold from the CI run of dc1da2b and at ss_cold from the
-`signoff sim` run of da00937.
+another group, at 48 % clock duty. The order is split in two so that no
+run takes the whole read. `read` takes the first 128 words, then 22 reads
+at 52 % duty for the access time, and `read2` the last word of the first
+half and the other 128. Each starts with its own wake count after a release
+0.3 ns after a rising edge. The figures below come from `read` in the CI
+run of 3e90298.
 
 | figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 | --- | --- | --- | --- | --- | --- |
-| access, 52 % duty (ns) | 5.95 | 6.42 | 5.74 | 6.14 | 5.82 |
-| clock to heaviest wordline (ns) | 0.70 | 1.07 | 0.51 | 0.87 | 0.57 |
+| access, 52 % duty (ns) | 5.91 | 6.36 | 5.71 | 6.11 | 5.79 |
+| clock to heaviest wordline (ns) | 0.69 | 1.07 | 0.51 | 0.86 | 0.57 |
 | falling clock to sae (ns) | 0.06 | 0.08 | 0.04 | 0.06 | 0.05 |
-| sae to done (ns) | 0.54 | 0.90 | 0.36 | 0.67 | 0.44 |
-| last latch output to data (ns) | 0.21 | 0.35 | 0.15 | 0.26 | 0.17 |
-| done to pre rising (ns) | 0.33 | 0.53 | 0.23 | 0.40 | 0.26 |
-| smallest gap at the sense instant (mV) | 8.3 | 5.5 | 12.6 | 13.2 | 5.0 |
-| bd before the rising edges (V) | 0.36 to 0.45 | 0.29 to 0.33 | 0.37 to 0.55 | 0.34 to 0.42 | 0.38 to 0.45 |
-| highest bitline or node (V) | 0.670 | 0.520 | 0.848 | 0.587 | 0.704 |
-| power (uW) | 587 | 466 | 709 | 438 | 770 |
+| sae to done (ns) | 0.49 | 0.83 | 0.34 | 0.69 | 0.41 |
+| last latch output to data (ns) | 0.21 | 0.35 | 0.14 | 0.26 | 0.17 |
+| done to pre rising (ns) | 0.33 | 0.53 | 0.23 | 0.42 | 0.27 |
+| smallest gap at the sense instant (mV) | 12.7 | 9.4 | 14.3 | 17.5 | 10.4 |
+| lowest data level at the sense instant (V) | 0.070 | 0.056 | 0.075 | 0.080 | 0.065 |
+| bd before the rising edges (V) | 0.36 to 0.39 | 0.30 to 0.34 | 0.37 to 0.41 | 0.34 to 0.40 | 0.38 to 0.39 |
+| highest bitline or node (V) | 0.639 | 0.517 | 0.728 | 0.593 | 0.677 |
+| power (uW) | 594 | 471 | 716 | 445 | 777 |
 
-The smallest gaps fall in the first reads after the wake count. At tt the
-power splits into loads and precharge 191 uW, comparators and outputs
-126 uW, wordline drivers with the dummy wordline 120 uW, sequencer and mux
-select lines 100 uW, bias 45 uW and the ibias pin 4 uW. Against the CI
-run before dc1da2b, the row decoder (rows from the address registers, the enable on
-the group lines only) saved 46 uW and the select lines that move only with
-the column address about 44 uW, while the comparators and outputs rose from
-103 to 126 uW, because their extracted wiring outweighs the 9 uW that the
-two-stage latch saved on the schematic.
+The smallest gaps and the lowest levels fall in the first reads after the
+wake count. At tt the power splits into loads and precharge 190 uW,
+comparators and outputs 127 uW, wordline drivers with the dummy wordline
+127 uW, sequencer and mux select lines 101 uW, bias 46 uW and the ibias pin
+4 uW. In the same run `read2` read its 129 words right at every corner,
+with smallest gaps of 11.5 mV (ss_cold) to 16.1 mV (sf_hot), code 0 at
+0.049 V at the lowest (ss_cold), the highest bitline at 0.725 V (ff_hot)
+and 585 uW at tt.
 
-In the CI run of dc1da2b the wake bench wakes the macro in 45.3 to 45.9 ns
-and draws 1.60 uA in power-down at ff_hot. At the first read after the release vpb is 206 to
-280 mV off its settled value, and that read keeps only 11.6 to 25.2 mV
-between bd and its nearest reference (`wake_gap_mv`).
+## Wake-up
+
+The wake bench starts powered down, releases pd 8.0 ns after a rising
+clock edge, 2 ns before the next, and judges the eight reads from the edge
+that raises rdy against the contents. rdy rises at the fourth rising edge
+after the release, 30 to 40 ns after it depending on the phase, so a late
+release leaves the bias the least time. pd is then asserted again, the
+clock stops and the power-down current is averaged from 60 to 210 ns after
+the stop. The release bench repeats the release and the eight reads over
+mismatch.
+
+| figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+| --- | --- | --- | --- | --- | --- |
+| wrong reads of the eight | 0 | 0 | 0 | 0 | 0 |
+| release to the first correct read (ns) | 37.4 | 37.8 | 37.2 | 37.6 | 37.3 |
+| smallest gap in the eight reads (mV) | 13.6 | 9.9 | 16.0 | 17.4 | 10.9 |
+| power-down current (uA) | 0.095 | 0.047 | 1.79 | 0.48 | 0.093 |
+
+The figures come from the CI run of 3e90298. During the wake count a
+follower holds vclamp on a reference branch of its own and a second diode
+keeps pg near its value through the kick, and the kick diode holds vpb
+until just after the loads of the first read switch on. In the same run
+the release bench read every word right in each of the 10 samples, with
+the first correct read 37.41 to 37.44 ns after the release at tt and 37.81
+to 37.97 ns at ss_cold, and smallest gaps of 12.9 to 13.9 mV and 9.0 to
+10.3 mV. `signoff sim` wake runs with the release moved by
+`--at release_offset` also read every word right, 9.4 ns after an edge at
+every corner, 5.0 ns after one at sf_hot and 0.3 ns after one at ss_cold,
+and so did ten mismatch samples at tt released 9.4 ns after an edge
+(design failures).
 
 ## Drawn cells
 
@@ -187,7 +212,7 @@ The comparator's decision time by corner:
 | decision, extracted (ns) | 0.40 | 0.66 | 0.28 | 0.53 | 0.31 |
 
 The figures are from `signoff run signoff/comparator.toml` in the CI run of
-683ee54. On the schematic the decision takes 0.44 ns at ss_cold
+3e90298. On the schematic the decision takes 0.44 ns at ss_cold
 (`signoff sim signoff/comparator.toml decision --schematic --corner ss_cold`).
 
 The latch has two stages. The PMOS input pair charges ps and pr from vss
@@ -217,27 +242,25 @@ mended.
 `make check` ends with ngspice's total analysis time of every run, summed
 by bench, and `.ci/run` with its own CPU time. This ngspice build takes the
 analysis time from the wall clock, so a run's figure is its CPU time only
-while it has a core of its own. The figures below are from the CI log of
-683ee54 on 8 cores, whose first 20 minutes shared the machine with an
-earlier CI run, so its bench figures overstate the CPU time.
+while it has a core of its own, as in the CI run of 3e90298 on 8 cores,
+from whose log the figures below come.
 
-| bench | runs | minutes | a run | target a run |
+| bench | runs | minutes | a run | target |
 | --- | --- | --- | --- | --- |
-| read | 1 of 5 | 87.5 (ff_hot) | four runs stopped at signoff's 90-minute limit | 15 min |
-| wake | 5 | 25.8 | 4.1 to 6.1 min | |
-| levels | 155 | 172.9 | 51.6 to 98.7 s (66.9 on average) | 10 s |
-| offset | 150 | 62.3 | 16.0 to 41.4 s (24.9 on average) | 10 s |
-| loop | 5 | 1.4 | under 20 s | |
-| whole of `.ci/run` (CPU) | | 659 (91 minutes) | | about 150 |
+| read | 5 | 227.6 | 43.4 to 47.8 min | 25 min a corner for read and read2 together |
+| read2 | 5 | 183.4 | 34.8 to 38.5 min | (with read) |
+| wake | 5 | 23.6 | 4.1 to 5.3 min | |
+| release | 20 | 95.2 | 3.9 to 6.7 min | |
+| levels | 155 | 174.0 | 51.4 to 128.0 s (67.3 on average) | 10 s |
+| offset | 150 | 51.8 | 14.1 to 31.3 s (20.7 on average) | 8 s |
+| loop | 5 | 1.2 | under 18 s | |
+| whole of `.ci/run` (CPU) | | 770 (113 minutes on 8 cores) | | at most 200 |
 
-In the CI run of dc1da2b, which had the machine to itself, a read took 59.5
-to 63.1 minutes, a levels run 53 s and an offset run 18.6 s, and the whole
-of `.ci/run` 501 CPU minutes. Since then the latch breakpoints added about
-12 % to a read and 17 % to the time points of a levels run, and the
-comparator's wider tail about 4 % to a read (decks of the first 33 read
-cycles at ss_cold). The read bench is far out of its share, and the levels
-and offset benches too. What was tried, with the figures, is in
-doc/failures.rst, and each stands open in signoff/pending.
+The read of one corner takes about 82 minutes against its 25, and the
+levels and offset runs 6.7 and 2.6 times their share, so a
+2-core machine would not finish within CI's 120 minutes. What was tried,
+with the figures, is in doc/failures.rst, and each stands open in
+signoff/pending.
 
 ## Layout of the repository
 
