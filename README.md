@@ -39,6 +39,15 @@ macro is still simulated from its schematics.
                        +------------------------------------------+
 ```
 
+## Pins
+
+| pin | condition |
+| --- | --- |
+| ibias | 10 uA sunk from the system's current source. Half of it runs through the rppd divider that sets V_L and the servo's target, so V_L, every level and every gap scale with it: a current a fifth low takes a fifth off every gap. |
+| clk | 100 MHz, duty cycle 48 to 52 %. The bitlines develop while clk is high and sae fires on the falling edge, so the sense and access times move by about 0.1 ns for every 1 % of duty. |
+| pd | Power-down, active high, taken asynchronously. It is the sequencer's only reset: hold it high while the supply ramps and release it once vdd is within 1.08 to 1.32 V. Released during the ramp, the wake count and rdy start in any state, and rdy can rise while the bias is far from settled. |
+| rdy | Rises at the fourth rising edge after pd is released; the read on that edge and every later one are valid. Released 0.3 ns (read benches), 8.0 ns (wake bench; release bench over mismatch at tt and ss_cold) and 9.4 ns after a rising edge (`signoff sim` wake runs), every read was right at every corner. |
+
 ## Results
 
 The figures below come from the CI run of `.ci/run` on a clean clone of
