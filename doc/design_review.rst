@@ -278,12 +278,12 @@ Findings
        failures, bias).
      - wake bench ``wake_gap_mv`` at every corner
    * - DR24
-     - pd released 2 ns before a rising edge gave rdy 32 ns later, with the
-       bias far from settled, and reads with rdy high were wrong at sf_hot
+     - pd released 2 ns before a rising edge raised rdy 32 ns later, with
+       the bias far from settled; reads with rdy high were wrong at sf_hot
        and ss_cold.
      - serious
      - The wake-count bias of DR23.
-     - ``wake_errors``; ``release`` over 10 samples at tt and ss_cold
+     - ``wake_errors``, ``wake_errors_mismatch``
 
 Not taken
 ---------
