@@ -94,8 +94,9 @@ printed and gate nothing. Offset sigma is 1.83, 2.19, 2.27, 2.26 and
 level_floor and part of bitline_limit come from the first reads after the
 wake count, while the bias is still settling. In read2, code 0 reads at
 0.049 V (ss_cold) to 0.073 V (sf_hot) in the second read after the wake
-count and at 0.102 V or more from the 20th read on, 230 ns after the
-release, at every corner. The rest of bitline_limit is the rising local
+count. Its level at each read, taken from the waveforms of `signoff sim`
+read2 runs of 7b6b651 (the same deck), is 0.102 V or more from the 20th
+read on, 230 ns after the release, at every corner. The rest of bitline_limit is the rising local
 wordline, which lifts the unselected bitlines of its group above V_L.
 
 ## Commands
@@ -251,25 +252,24 @@ mended.
 `make check` ends with ngspice's total analysis time of every run, summed
 by bench, and `.ci/run` with its own CPU time. This ngspice build takes the
 analysis time from the wall clock, so a run's figure is its CPU time only
-while it has a core of its own, as in the CI run of 3e90298 on 8 cores,
+while it has a core of its own, as in the CI run of 689d63f on 8 cores,
 from whose log the figures below come.
 
 | bench | runs | minutes | a run | target |
 | --- | --- | --- | --- | --- |
-| read | 5 | 227.6 | 43.4 to 47.8 min | 25 min a corner for read and read2 together |
-| read2 | 5 | 183.4 | 34.8 to 38.5 min | (with read) |
-| wake | 5 | 23.6 | 4.1 to 5.3 min | |
-| release | 20 | 95.2 | 3.9 to 6.7 min | |
-| levels | 155 | 174.0 | 51.4 to 128.0 s (67.3 on average) | 10 s |
-| offset | 150 | 51.8 | 14.1 to 31.3 s (20.7 on average) | 8 s |
-| loop | 5 | 1.2 | under 18 s | |
-| whole of `.ci/run` (CPU) | | 770 (113 minutes on 8 cores) | | at most 200 |
+| read | 5 | 200.5 | 38.5 to 42.3 min | 25 min a corner for read and read2 together |
+| read2 | 5 | 171.6 | 32.8 to 36.0 min | (with read) |
+| wake | 5 | 21.8 | 3.7 to 5.0 min | |
+| release | 20 | 83.7 | 3.2 to 6.1 min | |
+| levels | 155 | 160.3 | 46.9 to 96.9 s (62.1 on average) | 10 s |
+| offset | 150 | 46.9 | 14.5 to 29.5 s (18.8 on average) | 8 s |
+| loop | 5 | 1.0 | under 16 s | |
+| whole of `.ci/run` (CPU) | | 700 (91 minutes on 8 cores) | | at most 200 |
 
-The read of one corner takes about 82 minutes against its 25, and the
-levels and offset runs 6.7 and 2.6 times their share, so a
-2-core machine would not finish within CI's 120 minutes. What was tried,
-with the figures, is in doc/failures.rst, and each stands open in
-signoff/pending.
+The read of one corner takes about 74 minutes against its 25, and the
+levels and offset runs 6.2 and 2.4 times their share, so a 2-core machine
+would not finish within CI's 120 minutes. What was tried, with the
+figures, is in doc/failures.rst, and each stands open in signoff/pending.
 
 ## Layout of the repository
 
