@@ -46,7 +46,7 @@ macro is still simulated from its schematics.
 | ibias | 10 uA sunk from the system's current source. Half of it runs through the rppd divider that sets V_L and the servo's target, so V_L, every level and every gap scale with it: a current a fifth low takes a fifth off every gap. |
 | clk | 100 MHz, duty cycle 48 to 52 %. The bitlines develop while clk is high and sae fires on the falling edge, so the sense and access times move by about 0.1 ns for every 1 % of duty. |
 | pd | Power-down, active high, taken asynchronously. It is the sequencer's only reset: hold it high while the supply ramps and release it once vdd is within 1.08 to 1.32 V. Released during the ramp, the wake count and rdy start in any state, and rdy can rise while the bias is far from settled. |
-| rdy | Rises at the fourth rising edge after pd is released; the read on that edge and every later one are valid. Released 0.3 ns (read benches), 8.0 ns (wake bench; release bench over mismatch at tt and ss_cold) and 9.4 ns after a rising edge (`signoff sim` wake runs), every read was right at every corner. |
+| rdy | Rises at the fourth rising edge after pd is released; the read on that edge and every later one are valid. A rising edge closer to the release than the sequencer flops' recovery time is not counted, so rdy then rises one edge later. Released 0.3 ns (read benches), 8.0 ns (wake bench; release bench over mismatch at tt and ss_cold) and 9.4 ns after a rising edge (`signoff sim` wake runs), every read was right at every corner. |
 
 ## Results
 
@@ -67,7 +67,7 @@ signoff/pending with their figures.
 | read2_errors, bit errors (own row) | 0 | 0 of 129 reads at every corner | | read2 | met |
 | access, clock to valid data (52 % duty) | 6 ns | 6.364 ns (6.107 at sf_hot, 5.909 at tt) | ss_cold | read | open |
 | active_power at tt | 400 uW | 594 uW | tt | read | open |
-| wakeup | 60 ns | 37.8 ns | ss_cold | wake | met |
+| wakeup | 60 ns | 45.5 ns released 0.3 ns after a rising edge (37.8 ns released 2 ns before one) | ss_cold | wake (45.5 ns: `signoff sim` wake run of 15d52d1) | met |
 | wake_errors, wrong reads of eight after a release 2 ns before an edge (own row) | 0 | 0 at every corner | | wake | met |
 | wake_errors_mismatch, the same over 10 samples at tt and ss_cold (own row) | 0 | 0 | | release | met |
 | wakeup_mismatch, 10 samples at tt and ss_cold (own row) | 60 ns | 37.97 ns | ss_cold | release | met |
